@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import shutil
@@ -31,12 +32,12 @@ def kit_dir(kit=KIT):
 
 
 def kit_version(kit=KIT):
-    versions = kit_dir(kit) / "versions.txt"
-    if versions.is_file():
-        for line in versions.read_text().splitlines():
-            if line.strip():
-                return line.strip()
-    return "unknown"
+    """Short hash of the MOS model files, because the kit ships no version number."""
+    models = kit_dir(kit) / "libs.tech" / "ngspice" / "models"
+    digest = hashlib.sha256()
+    for name in (MOS_LIBRARY, "sg13g2_moslv_mod.lib"):
+        digest.update((models / name).read_bytes())
+    return f"{kit}-{digest.hexdigest()[:12]}"
 
 
 def spice_environment(kit=KIT):
