@@ -43,4 +43,13 @@ All packages named by the plan are served and used as they are. laygo2 imports P
 
 ## CI time
 
-CI_TIME_TABLE
+The times below are from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-22.
+
+| Step | Wall time on 2 cores |
+| --- | --- |
+| Virtual environment | 31 s |
+| Device tables (240 sweeps) | 57 s |
+| Sizing, netlists and layout | 7 s |
+| Tests (41) | 11 s |
+| signoff run | 23 s |
+| Whole run | 129 s |
