@@ -5,21 +5,28 @@ from . import kit
 
 def corner_header(corner, kit_name=kit.KIT):
     lines = [kit.mos_library_line(corner.process),
+             f".lib cornerCAP.lib cap_{corner.cap}",
+             f".lib cornerRES.lib res_{corner.res}",
              f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}"]
     return "\n".join(lines)
 
 
-def compose(bench_path, netlists, corner):
+def compose(bench_path, netlists, corner, views=None):
     """Bench deck with the corner's models, temperature and supply, and the cells included."""
     text = Path(bench_path).read_text().splitlines()
     if not text or text[0].startswith((".", "*")) or not text[0].strip():
         raise kit.SimulationError(f"{bench_path}: the first line must be the deck's title")
     includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    return "\n".join([text[0], corner_header(corner), *includes, *text[1:]]) + "\n"
+    # signoff reads $ROOT/views, the tool its own build folder
+    body = text[1:]
+    if views is not None:
+        body = [line.replace("$ROOT/views", str(Path(views).resolve())) for line in body]
+    body = [line.replace("$ROOT", str(Path.cwd())) for line in body]
+    return "\n".join([text[0], corner_header(corner), *includes, *body]) + "\n"
 
 
-def run(bench_path, netlists, corner, run_dir, names):
-    deck = compose(bench_path, netlists, corner)
+def run(bench_path, netlists, corner, run_dir, names, views=None):
+    deck = compose(bench_path, netlists, corner, views)
     output = kit.run_ngspice(deck, run_dir, name=Path(bench_path).name)
     return kit.parse_figures(output, names)

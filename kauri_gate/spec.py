@@ -45,6 +45,8 @@ DESIGN_KEYS = {
     "slopes.rise": "V/s",
     "slopes.fall": "V/s",
     "slopes.burst_width": "s",
+    "rectifier.ripple": "V",
+    "rectifier.nmos_width": "m",
     "replica.min_units": None,
     "devices.lengths": "m",
     "devices.finger_widths": "m",

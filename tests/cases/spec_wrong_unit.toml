@@ -18,6 +18,10 @@ rise = "3.5 mV/ns"
 fall = "0.6 mV/ns"
 burst_width = "0.65 us"
 
+[rectifier]
+ripple = "7 mV"
+nmos_width = ["4 um", "48 um"]
+
 [replica]
 min_units = 8
 
