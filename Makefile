@@ -15,7 +15,7 @@ $(BUILD)/gmid/stamp: kauri_gate/gmid.py kauri_gate/kit.py $(LIMITS)
 	touch $@
 
 size: tables
-	$(PYTHON) -m kauri_gate $(SPEC)
+	$(PYTHON) -m kauri_gate $(SPEC) --jobs $(JOBS)
 
 layout: size
 	$(PYTHON) -m kauri_gate.layout switch --record $(BUILD)/sizing.json --out $(BUILD)/gds
