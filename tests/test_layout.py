@@ -2,7 +2,6 @@
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 
@@ -33,7 +32,6 @@ def flat_region(cell, layer, datatype=0):
     return region.merged()
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout draws the kit's PCells")
 def test_switch_gds_has_port_labels_on_metal_and_the_recorded_fingers(tmp_path):
     result = run_layout("--record", str(record(tmp_path / "sizing.json")), "--out", str(tmp_path / "gds"),
                         "--work", str(tmp_path / "layout"))
