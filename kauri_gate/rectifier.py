@@ -116,7 +116,7 @@ def mim_side(capacitance):
         raise RectifierError(f"a MIM of {capacitance * 1e15:.2f} fF is below the smallest legal one "
                              f"({mim_capacitance(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM) * 1e15:.2f} fF)")
     side = brentq(lambda s: mim_capacitance(s, s) - capacitance, MIM_MIN_SIDE_UM, 1000.0)
-    return round(side / GRID_UM) * GRID_UM
+    return round(round(side / GRID_UM) * GRID_UM, 4)
 
 
 def mim_split(capacitance):
