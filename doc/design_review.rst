@@ -65,11 +65,58 @@ Findings on the plan
      - medium
      - The behavioural model is of control (vrep vload vss prot_en gate) and runs with the switch's transistor netlist.
      - Trip, gating and delay runs of the model within 20 % of the transistor level (Verilog-A view, not built yet).
+   * - R11
+     - At ss_cold with vload starting from 0 V the pair's tail current vanishes below about 0.6 V, the buffer opens the switch and vload charges only through the body diode.
+     - high
+     - A supply-good detector holds the switch closed until the comparator can decide and releases it with hysteresis below 0.6 V.
+     - Coldstart bench at every corner, a project row (control cell, not built yet).
+   * - R12
+     - With vrep resting between the two trip points, each decision moves the trip point past vrep and the loop toggles without end.
+     - high
+     - The legs are armed so that the loop settles in the band, by slope-sensed arming or a band detector chosen on the hold bench.
+     - Hold bench, a project row (proteretic legs, not built yet).
+   * - R13
+     - A burst at -15 dBm average peaks near +3 dBm, and nothing limits vrec, vrep or vload.
+     - high
+     - An active shunt clamp on vrec and a 1/N copy on vrep hold 1.32 V.
+     - Stress bench at tt and ss_cold, a project row (clamp and top level, not built yet). A steady +3 dBm tone on the schematic rectifier settles vrec at 1.049 V at ss_cold and lower elsewhere, listed in the rectifier reference page.
+   * - R14
+     - A 20 nA follower sink slews the pair's gate at 0.4 mV/ns at ss_cold, slower than vrep falls, and the switch opens about 430 ns late.
+     - high
+     - The follower sink is at least 1.5 times 0.6 mV/ns times the pair's gate capacitance at ss_cold, and the delay bench ramps down from the clamp level.
+     - delay_fall row at ss_cold and a tool test of the slew bound (comparator sizer, not built yet).
+   * - R15
+     - Cutting the gaps of the symbol misstates the burst efficiency up to 8 times.
+     - medium
+     - The full symbol is scaled to -15 dBm and then cut, and the efficiency subtracts the gap losses of the removed time.
+     - Test of the efficiency formula on a stand-in record and the burst row (waveform and burst bench, not built yet).
+   * - R16
+     - A passive diode stack carries at most about 8 times more current at 1.32 V at ss_cold than at 0.7 V at ff_hot, far below the burst current.
+     - high
+     - An active shunt clamp whose sense stack sets the threshold and whose wide shunt carries the current, at most 20 nA from vrec at 0.7 V at ff_hot.
+     - Clamp bench at every corner, the stress row and the sensitivity row with the clamp in the rectifier cell (clamp, not built yet).
+   * - R17
+     - Slope-armed legs are never armed by any bench, so a reversed early-off leg passes every row.
+     - high
+     - The trip bench runs at the specified slopes with prot_en high and reports the switching errors and compensated delays with their signs.
+     - Project rows on the compensated delays and the predicted-versus-simulated table (trip bench, not built yet).
+   * - R18
+     - The replica's 4.9 GHz ripple on vrep has slopes over 2000 times the arming threshold, so a slope detector stays armed at rest.
+     - high
+     - The slope sense path is filtered well below 4.9 GHz and its delay counts in the arming time.
+     - Hold bench with the replica's ripple added to vrep (proteretic legs, not built yet).
+   * - R19
+     - rppd gives 0.77 times the tt bias at ss_cold, so a 40 nA follower sink falls under the 36 nA that R14 needs, and a slow band detector acts after the hold bench counts toggles.
+     - medium
+     - Every bias current is sized at ss_cold and paid for at ff_hot, and each arming option is costed before the choice.
+     - quiescent_power row at ff_hot, delay_fall row at ss_cold and the tool's power sum (control cell, not built yet).
 
 Cases from the second review
 ----------------------------
 
-A second reading of the plan and the specification raised five more cases. Each was checked against the plan's own figures by arithmetic, and on those figures each holds for the plan as written. None was simulated, because each needs a cell that is not built yet, so each stands in the pending list under project:review with the rule below.
+A second reading of the plan and the specification raised five more cases. Each was checked against the plan's own figures by arithmetic, and on those figures each holds for the plan as written. Cases 1, 2, 4 and 5 need a cell that is not built yet and were not simulated. Each stands in the pending list under project:review with the rule below.
+
+Case 3 was simulated on the rectifier and replica alone, with the sensitivity bench's source and matching network at a steady +3 dBm (schematic netlists of the default build, run on 2026-12-22). vrec settled at 1.049 V at ss_cold and between 0.856 and 0.968 V at the other corners, because the rectifier's input conductance rises with amplitude and detunes the L-match. A steady tone therefore does not take vrec past 1.32 V, but the burst, the stress bench with vload on a capacitor and the clamp are not built, so the case stays open in the pending list.
 
 .. list-table::
    :header-rows: 1
