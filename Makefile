@@ -19,6 +19,8 @@ size: tables
 
 layout: size
 	$(PYTHON) -m kauri_gate.layout switch --record $(BUILD)/sizing.json --out $(BUILD)/gds
+	$(PYTHON) -m kauri_gate.layout replica --record $(BUILD)/sizing.json --out $(BUILD)/gds
+	$(PYTHON) -m kauri_gate.layout rectifier --record $(BUILD)/sizing.json --out $(BUILD)/gds
 
 # rebuilds the switch alone from the existing tables, as a fault build does
 switch:

@@ -75,9 +75,12 @@ def describe_rectifier(size, stream=sys.stdout):
 def simulate_rectifier(spec, size, build):
     corner = spec.limits.corner("tt")
     views = build / "views"
+    # the schematic lacks the array's wiring across the input, for which the network was designed
+    wiring = rectifier.RF_WIRING_PER_UNIT_F * (size.units + 1)
     simulated = bench.run("benches/sensitivity.sp", [views / "rectifier.spice", views / "replica.spice"],
                           corner, build / "runs" / "sensitivity" / corner.name,
-                          ["voc_v", "rin_kohm", "cin_ff"], views=views)
+                          ["voc_v", "rin_kohm", "cin_ff"], views=views,
+                          extra=[f"cwiring rf_p rf_n {wiring:.6g}"])
     point = size.point
     frequency = size.match.frequency
     return [("sensitivity.voc_v", "tt", point.voc, simulated["voc_v"],

@@ -12,7 +12,7 @@ def corner_header(corner, kit_name=kit.KIT):
     return "\n".join(lines)
 
 
-def compose(bench_path, netlists, corner, views=None):
+def compose(bench_path, netlists, corner, views=None, extra=()):
     """Bench deck with the corner's models, temperature and supply, and the cells included."""
     text = Path(bench_path).read_text().splitlines()
     if not text or text[0].startswith((".", "*")) or not text[0].strip():
@@ -23,10 +23,10 @@ def compose(bench_path, netlists, corner, views=None):
     if views is not None:
         body = [line.replace("$ROOT/views", str(Path(views).resolve())) for line in body]
     body = [line.replace("$ROOT", str(Path.cwd())) for line in body]
-    return "\n".join([text[0], corner_header(corner), *includes, *body]) + "\n"
+    return "\n".join([text[0], corner_header(corner), *includes, *extra, *body]) + "\n"
 
 
-def run(bench_path, netlists, corner, run_dir, names, views=None):
-    deck = compose(bench_path, netlists, corner, views)
+def run(bench_path, netlists, corner, run_dir, names, views=None, extra=()):
+    deck = compose(bench_path, netlists, corner, views, extra)
     output = kit.run_ngspice(deck, run_dir, name=Path(bench_path).name)
     return kit.parse_figures(output, names)

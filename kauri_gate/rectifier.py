@@ -15,10 +15,10 @@ MIN_FINGER_UM = 0.3
 GRID_UM = 0.01
 PMOS_RATIO = 2
 
-# cmim of the kit: 1.5 fF/um2 and 40 aF/um of edge (cap_typ), MIM.a 1.14 um, MIM.f 1.3 um2
+# cmim of the kit: 1.5 fF/um2 and 40 aF/um of edge (cap_typ); the layout draws sides of 2 um or more
 MIM_AREA_F = 1.5e-15
 MIM_EDGE_F = 40e-18
-MIM_MIN_SIDE_UM = 1.15
+MIM_MIN_SIDE_UM = 2.0
 MIM_MAX_SIDE_UM = 60.0
 
 # vrep load until the control cell exists: follower gate of the starting point (W 2 x 0.3 um,
@@ -31,6 +31,10 @@ FOLLOWER_CURRENT = 47e-9
 FOLLOWER_VSB = 0.4
 FOLLOWER_VDS = 0.5
 WIRING_F = 5e-15
+
+# differential wiring and junction capacitance across rf_p and rf_n per unit of the drawn array:
+# 70.4 fF over 24 units, extracted layout against schematic in a small-signal run at tt
+RF_WIRING_PER_UNIT_F = 2.93e-15
 
 PERIODS = 8
 SETTLE_PERIODS = 4
@@ -226,7 +230,7 @@ def _devices_lines(suffix, rf_p, rf_n, out, nmos, pmos):
             line("P1", rf_p, rf_n, out, out, pmos), line("P2", rf_n, rf_p, out, out, pmos)]
 
 
-def sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs):
+def sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs, wiring=0.0):
     """Copies of the rectifier, each with its output held at one voltage, all driven at one amplitude."""
     period = 1.0 / frequency
     step = period / POINTS_PER_PERIOD
@@ -236,6 +240,8 @@ def sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs):
     for index, output in enumerate(outputs):
         p, n, o, m = f"p{index}", f"n{index}", f"o{index}", f"m{index}"
         lines += _devices_lines(f"_{index}", p, n, o, nmos, pmos)
+        if wiring > 0:
+            lines.append(f"cw{index} {p} {n} {wiring:.6g}")
         lines += [f"vo{index} {o} 0 {output:.6g}",
                   f"vp{index} {p} {m} sin(0 {amplitude / 2:.6g} {frequency:.6g})",
                   f"vn{index} {m} {n} sin(0 {amplitude / 2:.6g} {frequency:.6g})",
@@ -254,7 +260,9 @@ def _fundamental(times, values, frequency):
 
 
 def run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, run_dir):
-    deck = sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs)
+    # the drawn array's wiring, in units of the replica's NMOS
+    count = nmos.fingers
+    deck = sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs, RF_WIRING_PER_UNIT_F * count)
     run_dir = Path(run_dir)
     (run_dir / "sweep.txt").unlink(missing_ok=True)
     kit.run_ngspice(deck, run_dir, name="sweep.sp")

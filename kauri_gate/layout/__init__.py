@@ -1,6 +1,8 @@
 """Layout of kauri-gate: kit PCell templates, a laygo2 technology module, generators and the merge.
 
-    python -m kauri_gate.layout switch --record build/sizing.json --out build/gds
+    python -m kauri_gate.layout CELL --record build/sizing.json --out build/gds
+
+CELL is switch, replica or rectifier.
 
 See doc/layout.rst.
 """
@@ -8,10 +10,10 @@ See doc/layout.rst.
 import json
 from pathlib import Path
 
-from . import merge, switch, tech, templates
+from . import merge, rectifier, replica, switch, tech, templates
 from .templates import LayoutError
 
-GENERATORS = {"switch": switch}
+GENERATORS = {"switch": switch, "replica": replica, "rectifier": rectifier}
 
 
 def read_record(path):

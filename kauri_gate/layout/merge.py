@@ -34,15 +34,33 @@ def _box(obj):
 
 
 def write(design, library_gds, out_gds, top=None):
-    """Writes design (a laygo2 Design) into out_gds with the template cells it places; returns the path."""
+    """Writes design (a laygo2 Design) into out_gds with the template cells it places; returns the path.
+
+    The designs in design.subcells, if any, are written first, each as a cell of its own name, so
+    that the top design can place them like templates."""
     top = top or design.name
     layout = db.Layout()
     layout.read(str(library_gds))
     if abs(layout.dbu - 0.001) > 1e-12:
         raise LayoutError(f"the template library's database unit is {layout.dbu} um, not 1 nm")
+    for subcell in getattr(design, "subcells", []):
+        if layout.has_cell(subcell.name):
+            raise LayoutError(f"the template library already has a cell named {subcell.name}")
+        _fill(layout, layout.create_cell(subcell.name), subcell)
     if layout.has_cell(top):
         raise LayoutError(f"the template library already has a cell named {top}")
     cell = layout.create_cell(top)
+    _fill(layout, cell, design)
+    # Template cells that the design does not place are left out.
+    for index in [index for index in layout.each_top_cell() if index != cell.cell_index()]:
+        layout.delete_cell_rec(index)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    return out_gds
+
+
+def _fill(layout, cell, design):
     for name, obj in design.items():
         if isinstance(obj, physical.Instance):
             master = layout.cell(obj.cellname)
@@ -70,10 +88,3 @@ def write(design, library_gds, out_gds, top=None):
             cell.shapes(_layer(layout, obj.layer)).insert(db.Text(obj.text, int(obj.xy[0]), int(obj.xy[1])))
         else:
             raise LayoutError(f"the merge cannot write {name}, a {type(obj).__name__}")
-    # Template cells that the design does not place are left out.
-    for index in [index for index in layout.each_top_cell() if index != cell.cell_index()]:
-        layout.delete_cell_rec(index)
-    out_gds = Path(out_gds)
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out_gds))
-    return out_gds

@@ -5,8 +5,8 @@ It holds what laygo2 needs to place and route on this kit:
 - the templates: every cell of the template library (build/layout/templates.gds, drawn from the
   kit's SG13_dev PCells by kauri_gate.layout.templates) as a laygo2 NativeInstanceTemplate with
   its bounding box and pins, read from the JSON that the template run writes;
-- the grids: a placement grid, and routing grids for Metal1 to Metal3 (and the gate poly to
-  Metal1) with the via templates that join their layers;
+- the grids: a placement grid, and routing grids for Metal1 to Metal3, the gate poly to Metal1 and
+  Metal5 to TopMetal1, with the via templates that join their layers;
 - the layer map from laygo2's (name, purpose) pairs to GDS numbers, used by the merge.
 
 Coordinates are integers in nm (laygo2 scale 1e-9), the database unit of the template GDS.
@@ -27,7 +27,8 @@ RESOLUTION = 5  # nm, the kit's manufacturing grid; every grid below is on it
 # (layer, purpose) -> (GDS layer, datatype). Purposes: drawing 0, pin 2, label (text) 25.
 LAYERS = {}
 for _name, _number in {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30,
-                       "NWell": 31, "nBuLay": 32, "pSD": 14, "Via1": 19, "Via2": 29}.items():
+                       "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "NWell": 31, "nBuLay": 32, "pSD": 14,
+                       "Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125, "MIM": 36}.items():
     LAYERS[(_name, "drawing")] = (_number, 0)
     LAYERS[(_name, "pin")] = (_number, 2)
     LAYERS[(_name, "label")] = (_number, 25)
@@ -40,6 +41,8 @@ WIRES = {
     "Metal1h": {"layer": "Metal1", "width": 160, "extension": 130},  # a horizontal Metal1 over poly contacts (pad 0.26 wide)
     "Metal2": {"width": 300, "extension": 145},
     "Metal3": {"width": 200, "extension": 100},
+    "Metal5": {"width": 700, "extension": 305},  # the pads of a 2 x 2 via stack are 0.70 x 0.61
+    "TopMetal1": {"width": 1640, "extension": 820},  # TM1.a
 }
 
 
@@ -83,16 +86,20 @@ def routing_grid(name, vertical, horizontal, via, primary="vertical"):
 def load_grids(templates):
     """The grid set: placement_basic, routing_12 (Metal1 vertical, Metal2 horizontal, via1),
     routing_23 (Metal3 vertical, Metal2 horizontal, via2) and routing_g1 (gate poly vertical,
-    Metal1 horizontal, pcont)."""
+    Metal1 horizontal, pcont); routing_5t (Metal5 vertical, TopMetal1 horizontal, topvia1) when the
+    library has the topvia1 template."""
     for name in ("pcont", "via1", "via2"):
         if name not in templates:
             raise KeyError(f"the template library has no via template '{name}'")
-    return {
+    grids = {
         "placement_basic": placement_grid(),
         "routing_12": routing_grid("routing_12", "Metal1", "Metal2", templates["via1"], primary="vertical"),
         "routing_23": routing_grid("routing_23", "Metal3", "Metal2", templates["via2"], primary="horizontal"),
         "routing_g1": routing_grid("routing_g1", "GatPoly", "Metal1h", templates["pcont"], primary="horizontal"),
     }
+    if "topvia1" in templates:
+        grids["routing_5t"] = routing_grid("routing_5t", "Metal5", "TopMetal1", templates["topvia1"], primary="horizontal")
+    return grids
 
 
 def gds_layer(layer):

@@ -24,6 +24,8 @@ SCRIPT = Path(__file__).with_name("klayout_templates.py")
 CONT_ENCLOSURE, CONT_SIZE, CONT_TO_GATE = 0.07, 0.16, 0.11
 MIN_FINGER_UM = 0.3
 MIN_L_UM = 0.13
+MIN_CMIM_UM = 2.0
+MAX_CMIM_UM2 = 5625.0
 
 
 class LayoutError(RuntimeError):
@@ -79,7 +81,17 @@ def tap(name, pcell, w_nm, l_nm=600):
     return {"name": name, "pcell": pcell, "params": {"w": um_string(w_nm), "l": um_string(l_nm)}, "kind": "tap"}
 
 
+def check_cmim(w_um, l_um):
+    """Refuses a MIM that the generators cannot join: the TopMetal1 that covers its top plate is at
+    least 1.64 um on a side (TM1.a) and must stay inside the MIM, so each side is at least 2 um."""
+    if min(w_um, l_um) < MIN_CMIM_UM - 1e-9 or nm(w_um) % 10 or nm(l_um) % 10:
+        raise LayoutError(f"a cmim of {w_um} x {l_um} um needs sides of at least {MIN_CMIM_UM} um on the 10 nm grid")
+    if w_um * l_um > MAX_CMIM_UM2:
+        raise LayoutError(f"a cmim of {w_um} x {l_um} um exceeds {MAX_CMIM_UM2:g} um2 (MIM.g)")
+
+
 def cmim(name, w_um, l_um):
+    check_cmim(w_um, l_um)
     return {"name": name, "pcell": "cmim", "params": {"w": um_string(nm(w_um)), "l": um_string(nm(l_um))}, "kind": "cmim"}
 
 
@@ -92,6 +104,14 @@ def via(name, bottom, top):
     return {"name": name, "pcell": "via_stack", "kind": "via",
             "params": {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1,
                        "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}}
+
+
+def stack(name, bottom, top, cuts=2):
+    """A via stack over several layers, with cuts x cuts vias below TopVia1 so that the Metal3 and
+    Metal4 pads between them keep the minimum metal area (M3.d, M4.d)."""
+    entry = via(name, bottom, top)
+    entry["params"].update(vn_columns=cuts, vn_rows=cuts)
+    return entry
 
 
 # Via templates of the routing grids (kauri_gate.layout.tech): poly contact, Via1, Via2.
