@@ -79,7 +79,7 @@ Findings on the plan
      - A burst at -15 dBm average peaks near +3 dBm, and nothing limits vrec, vrep or vload.
      - high
      - An active shunt clamp on vrec and a 1/N copy on vrep hold 1.32 V.
-     - Stress bench at tt and ss_cold, a project row (clamp and top level, not built yet). A steady +3 dBm tone on the schematic rectifier settles vrec at 1.049 V at ss_cold and lower elsewhere, listed in the rectifier reference page.
+     - Stress bench at tt and ss_cold, a project row (clamp and top level, not built yet). A steady +3 dBm tone on the schematic rectifier settles vrec at 1.091 V at ss_cold and lower elsewhere, listed in the rectifier reference page.
    * - R14
      - A 20 nA follower sink slews the pair's gate at 0.4 mV/ns at ss_cold, slower than vrep falls, and the switch opens about 430 ns late.
      - high
@@ -116,7 +116,7 @@ Cases from the second review
 
 A second reading of the plan and the specification raised five more cases. Each was checked against the plan's own figures by arithmetic, and on those figures each holds for the plan as written. Cases 1, 2, 4 and 5 need a cell that is not built yet and were not simulated. Each stands in the pending list under project:review with the rule below.
 
-Case 3 was simulated on the rectifier and replica alone, with the sensitivity bench's source and matching network at a steady +3 dBm (schematic netlists of the default build, run on 2026-12-22). vrec settled at 1.049 V at ss_cold and between 0.856 and 0.968 V at the other corners, because the rectifier's input conductance rises with amplitude and detunes the L-match. A steady tone therefore does not take vrec past 1.32 V, but the burst, the stress bench with vload on a capacitor and the clamp are not built, so the case stays open in the pending list.
+Case 3 was simulated on the rectifier and replica alone, with the sensitivity bench's source and matching network at a steady +3 dBm (schematic netlists of the default build, run on 2026-12-22). vrec settled at 1.091 V at ss_cold and between 0.897 and 1.010 V at the other corners, because the rectifier's input conductance rises with amplitude and detunes the L-match. A steady tone therefore does not take vrec past 1.32 V, but the burst, the stress bench with vload on a capacitor and the clamp are not built, so the case stays open in the pending list.
 
 .. list-table::
    :header-rows: 1

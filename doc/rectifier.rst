@@ -67,6 +67,13 @@ Sensitivity bench
 
 The bench was run once in the tests against a stand-in of 8 kOhm in parallel with 100 fF and an output held at 0.55 V, and every figure read back within 1 %.
 
+Wiring across the input
+-----------------------
+
+The drawn array adds wiring and junction capacitance across rf_p and rf_n that the schematic lacks, and a high-impedance L-match is detuned by it. A small-signal run at 2.45 GHz and tt (rf common mode 0.3 V, both outputs held at 0.7 V, run on 2026-12-22) gave 127.5 fF across the input of the schematic rectifier and replica and 197.9 fF for the extracted ones, with 23 units. The difference of 70.4 fF over 24 units is kept as an allowance of 2.93 fF per unit, placed across the input in every operating-point run, so the network is designed for the drawn array. The tool's own schematic run of the sensitivity bench adds the same capacitance across the input. signoff runs the bench on the extracted netlists, which carry the wiring themselves.
+
+Before the allowance, the network designed for the schematic left the extracted rectifier at 0.27 V of input amplitude and vrec at 0.21 V, still rising by 7.4 mV over the last tenth of the record (signoff run on 2026-12-22).
+
 Results
 -------
 
@@ -78,23 +85,23 @@ The default build (``python -m kauri_gate specs/sg13g2_0v7.toml``, run on 2026-1
    * - Quantity
      - Value
    * - Units N
-     - 26
+     - 23
    * - Unit NMOS, PMOS
-     - 1 x 1.34 um, 2 x 1.34 um, L 0.13 um
+     - 1 x 1.29 um, 2 x 1.29 um, L 0.13 um
    * - C_OM
      - 849 fF (one MIM of 23.73 um square)
    * - vrep load, wiring allowance
      - 24.5 fF, 5 fF
    * - C_OR
-     - 3.1 fF (1.39 um square)
+     - 7.4 fF (2.16 um square)
    * - Output resistance, tracking time constant
-     - 1.7 kOhm, 1.4 ns
+     - 1.9 kOhm, 1.6 ns
    * - Series inductance, shunt inductance
-     - 32.08 nH (14.1 Ohm), 818.7 nH (360.1 Ohm)
+     - 31.93 nH (14.0 Ohm), 76.30 nH (33.6 Ohm)
    * - Network efficiency
-     - 70.7 %
+     - 60.1 %
 
-The same build printed the operating point at -12 dBm, tt, beside the schematic sensitivity bench.
+The same build printed the operating point at -12 dBm, tt, beside the schematic sensitivity bench with the wiring allowance.
 
 .. list-table::
    :header-rows: 1
@@ -104,26 +111,26 @@ The same build printed the operating point at -12 dBm, tt, beside the schematic 
      - Simulated
      - Limit
    * - voc_v
-     - 0.695 V
-     - 0.667 V
+     - 0.696 V
+     - 0.675 V
      - at least 0.4 V
    * - rin_kohm
-     - 6.94
-     - 10.48
+     - 8.08
+     - 10.66
      -
    * - cin_ff
-     - 136
-     - 147
+     - 186.7
+     - 195.3
      -
 
-The predicted input resistance is a third lower than the bench's. The prediction drives the rectifier with a pure sine, while in the bench the network passes the rectifier's harmonic currents back into the input voltage, and the open-circuit conductance is a small difference of large currents. The open-circuit voltage, which the sizing uses, agrees within 4 %.
+The predicted input resistance is a quarter lower than the bench's. The prediction drives the rectifier with a pure sine, while in the bench the network passes the rectifier's harmonic currents back into the input voltage, and the open-circuit conductance is a small difference of large currents. The open-circuit voltage, which the sizing uses, agrees within 3 %.
 
-Note that C_OR is small, because N is taken at the largest value that C_OM allows. Until the control cell loads vrep, the replica's output node holds only C_OR and its wiring.
+The extracted replica (``signoff extract``, run on 2026-12-22) holds 7.34 fF of MIM and 3.63 fF of wiring on vrep, under the 5 fF allowance. With the predicted vrep load of 24.5 fF this is 35.5 fF, 96.2 % of C_OM / N (36.9 fF). The tests repeat this comparison on every build, within 15 %.
 
 Overdrive at the burst peak
 ---------------------------
 
-A burst at the average input of the burst row peaks near +3 dBm. The sensitivity bench run with a steady +3 dBm tone (the deck with pav_dbm changed, run on 2026-12-22 with the schematic netlists, not part of CI) settled vrec at the values below. The rectifier's input conductance rises with amplitude and detunes the L-match, so the output stays well below a linear extrapolation.
+A burst at the average input of the burst row peaks near +3 dBm. The sensitivity bench run with a steady +3 dBm tone (the deck with pav_dbm changed and the wiring allowance added, schematic netlists of the build above, run on 2026-12-22, not part of CI) settled vrec at the values below. The rectifier's input conductance rises with amplitude and detunes the L-match, so the output stays well below a linear extrapolation.
 
 .. list-table::
    :header-rows: 1
@@ -132,19 +139,19 @@ A burst at the average input of the burst row peaks near +3 dBm. The sensitivity
      - vrec (V)
      - Input amplitude (V)
    * - tt
-     - 0.960
-     - 1.218
+     - 1.001
+     - 1.264
    * - ss_cold
-     - 1.049
-     - 1.323
+     - 1.091
+     - 1.367
    * - ff_hot
-     - 0.856
-     - 1.096
+     - 0.897
+     - 1.145
    * - sf
-     - 0.953
-     - 1.207
+     - 0.994
+     - 1.252
    * - fs
-     - 0.968
-     - 1.230
+     - 1.010
+     - 1.276
 
 These are steady-tone values. The burst itself, the clamp and the stress bench with vload on a capacitor are not built yet.
