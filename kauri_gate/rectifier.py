@@ -6,7 +6,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import kit
-from .spec import SpecError
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
