@@ -43,13 +43,12 @@ All packages named by the plan are served and used as they are. laygo2 imports P
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-22.
+The times below are from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-22. That run printed SIGNOFF OPEN with the sensitivity row met after extraction (voc_v 0.632 V at tt).
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| Virtual environment | 31 s |
-| Device tables (240 sweeps) | 57 s |
-| Sizing, netlists and layout | 7 s |
-| Tests (41) | 11 s |
-| signoff run | 23 s |
-| Whole run | 129 s |
+| Virtual environment | 35 s |
+| Device tables, sizing (switch, rectifier and the schematic sensitivity run), netlists and layouts | 187 s |
+| Tests (69) | 41 s |
+| signoff run, of which 874 s for the spec group (the extracted sensitivity transient) | about 880 s |
+| Whole run | 1148 s |
