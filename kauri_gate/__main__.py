@@ -76,7 +76,7 @@ def simulate_rectifier(spec, size, build):
     corner = spec.limits.corner("tt")
     views = build / "views"
     # the schematic lacks the array's wiring across the input, for which the network was designed
-    wiring = rectifier.RF_WIRING_PER_UNIT_F * (size.units + 1)
+    wiring = rectifier.input_wiring(size.units + 1)
     simulated = bench.run("benches/sensitivity.sp", [views / "rectifier.spice", views / "replica.spice"],
                           corner, build / "runs" / "sensitivity" / corner.name,
                           ["voc_v", "rin_kohm", "cin_ff"], views=views,

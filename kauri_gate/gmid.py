@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import os
 import sys
 import time
@@ -28,7 +27,6 @@ VSB = {"sg13_lv_nmos": np.array([0.0, 0.2, 0.4, 0.6]), "sg13_lv_pmos": np.array(
 LENGTHS = np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0]) * 1e-6
 FINGER_WIDTHS = np.array([0.3, 1.0, 4.0]) * 1e-6
 SIMULATED_FINGERS = 2
-KIT_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib")
 FORMAT = 1
 
 AXES = ("vgs", "vds", "vsb", "l", "finger_w")
@@ -41,14 +39,6 @@ class TableError(ValueError):
 
 def table_path(directory, device, corner):
     return Path(directory) / f"{device}_{corner}.npz"
-
-
-def kit_hash(kit=kitmod.KIT):
-    digest = hashlib.sha256()
-    models = kitmod.kit_dir(kit) / "libs.tech" / "ngspice" / "models"
-    for name in KIT_FILES:
-        digest.update((models / name).read_bytes())
-    return f"{kit}-{digest.hexdigest()[:12]}"
 
 
 # sweep deck
@@ -140,7 +130,7 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
         unknown = sorted(set(corners) - {corner.name for corner in limits.corners})
         if unknown:
             raise specmod.SpecError(f"corner '{unknown[0]}' is not in the limits file")
-    version = kit_hash(limits.kit)
+    version = kitmod.kit_version(limits.kit)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 

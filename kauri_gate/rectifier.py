@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -258,10 +259,8 @@ def _fundamental(times, values, frequency):
     return 2 * np.mean(values * np.exp(-1j * phase))
 
 
-def run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, run_dir):
-    # the drawn array's wiring, in units of the replica's NMOS
-    count = nmos.fingers
-    deck = sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs, RF_WIRING_PER_UNIT_F * count)
+def run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, run_dir, wiring=0.0):
+    deck = sweep_deck(nmos, pmos, corner, frequency, amplitude, outputs, wiring)
     run_dir = Path(run_dir)
     (run_dir / "sweep.txt").unlink(missing_ok=True)
     kit.run_ngspice(deck, run_dir, name="sweep.sp")
@@ -289,10 +288,11 @@ def run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, run_dir):
     return results
 
 
-def open_circuit(nmos, pmos, corner, frequency, amplitude, run_dir):
+def open_circuit(nmos, pmos, corner, frequency, amplitude, run_dir, wiring=0.0):
     """Open-circuit output voltage and input admittance at one drive amplitude."""
     outputs = list(np.linspace(0.0, 1.2 * amplitude, SWEEP_POINTS))
-    sweep = run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, Path(run_dir) / "sweep")
+    sweep = run_sweep(nmos, pmos, corner, frequency, amplitude, outputs, Path(run_dir) / "sweep",
+                      wiring)
     currents = np.array([current for current, _ in sweep])
 
     # the output source absorbs the rectified current (positive i) until the open-circuit voltage
@@ -307,7 +307,7 @@ def open_circuit(nmos, pmos, corner, frequency, amplitude, run_dir):
 
     # refine on a fine grid around the crossing, then take the admittance there
     fine = list(np.linspace(outputs[k], outputs[k + 1], SWEEP_POINTS))
-    sweep = run_sweep(nmos, pmos, corner, frequency, amplitude, fine, Path(run_dir) / "fine")
+    sweep = run_sweep(nmos, pmos, corner, frequency, amplitude, fine, Path(run_dir) / "fine", wiring)
     currents = np.array([current for current, _ in sweep])
     admittances = np.array([admittance for _, admittance in sweep])
     if not (currents[0] > 0 >= currents[-1]):
@@ -319,7 +319,7 @@ def open_circuit(nmos, pmos, corner, frequency, amplitude, run_dir):
 
 
 def operating_point(nmos, pmos, corner, frequency, power_w, run_dir, source=50.0, q=35.0,
-                    start=0.5, log=None):
+                    start=0.5, log=None, wiring=0.0):
     """Drive amplitude, open-circuit voltage, input admittance and match at an available power.
 
     The match is designed for the admittance at the amplitude it produces, so the search iterates
@@ -327,7 +327,8 @@ def operating_point(nmos, pmos, corner, frequency, power_w, run_dir, source=50.0
     amplitude = start
     history = []
     for iteration in range(MAX_ITERATIONS):
-        point = open_circuit(nmos, pmos, corner, frequency, amplitude, Path(run_dir) / f"i{iteration}")
+        point = open_circuit(nmos, pmos, corner, frequency, amplitude, Path(run_dir) / f"i{iteration}",
+                             wiring)
         match = design_match(point.conductance, point.susceptance, frequency, source, q)
         delivered = match.load_amplitude_per_volt * available_amplitude(power_w, source)
         history.append((amplitude, delivered, point.voc))
@@ -339,7 +340,7 @@ def operating_point(nmos, pmos, corner, frequency, power_w, run_dir, source=50.0
     raise RectifierError(f"operating point did not settle in {MAX_ITERATIONS} steps: {history[-3:]}")
 
 
-def loaded_point(nmos, pmos, corner, match, power_w, output, run_dir, start):
+def loaded_point(nmos, pmos, corner, match, power_w, output, run_dir, start, wiring=0.0):
     """Output current with the output held at `output` behind the fixed network.
 
     The drive amplitude is the root of delivered minus simulated amplitude, between the output
@@ -349,7 +350,7 @@ def loaded_point(nmos, pmos, corner, match, power_w, output, run_dir, start):
 
     def simulate(amplitude):
         current, admittance = run_sweep(nmos, pmos, corner, match.frequency, amplitude, [output],
-                                        Path(run_dir) / f"l{len(runs)}")[0]
+                                        Path(run_dir) / f"l{len(runs)}", wiring)[0]
         runs.append(current)
         return current, load_amplitude(match, admittance.real, admittance.imag, source) - amplitude
 
@@ -456,10 +457,16 @@ def unit_count(width, bound):
     return min(bound, int(math.floor(width / MIN_FINGER_UM + 1e-9)))
 
 
+def input_wiring(count):
+    """Wiring allowance across the input of `count` drawn units."""
+    return RF_WIRING_PER_UNIT_F * count
+
+
 def evaluate(unit_nmos, unit_pmos, count, spec, corner, run_dir, start=0.8):
     return operating_point(unit_nmos.times(count), unit_pmos.times(count), corner, spec["rf.frequency"],
                            dbm_to_w(spec["rf.input_power"]), run_dir,
-                           source=spec["rf.source_impedance"], q=spec["rf.inductor_q"], start=start)
+                           source=spec["rf.source_impedance"], q=spec["rf.inductor_q"], start=start,
+                           wiring=input_wiring(count))
 
 
 def widest(candidates, target):
@@ -475,8 +482,6 @@ def widest(candidates, target):
 
 
 def size_rectifier(spec, tables, run_dir, jobs=1, log=print):
-    from concurrent.futures import ThreadPoolExecutor
-
     corner = spec.limits.corner("tt")
     target = spec["supply.target"]
     efficiency = spec.limits.row("burst_efficiency").min / 100
@@ -511,7 +516,8 @@ def size_rectifier(spec, tables, run_dir, jobs=1, log=print):
     # output resistance behind the network, from a point 10 % below the open-circuit voltage
     output = 0.9 * point.voc
     current = loaded_point(unit_nmos.times(units + 1), unit_pmos.times(units + 1), corner, match,
-                           dbm_to_w(spec["rf.input_power"]), output, run_dir / "loaded", point.amplitude)
+                           dbm_to_w(spec["rf.input_power"]), output, run_dir / "loaded", point.amplitude,
+                           input_wiring(units + 1))
     if current <= 0:
         raise RectifierError(f"rectifier: no output current at {output:.3f} V")
     resistance = (point.voc - output) / current

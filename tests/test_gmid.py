@@ -157,4 +157,4 @@ def test_tables_record_corner_and_kit():
     for corner in LIMITS.corners:
         table = gmid.load("sg13_lv_pmos", corner.name, directory=TABLES)
         assert (table.process, table.temp) == (corner.process, corner.temp)
-        assert table.kit_version == gmid.kit_hash()
+        assert table.kit_version == kit.kit_version()
