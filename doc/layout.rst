@@ -251,7 +251,7 @@ pin shape on metal in the top cell, that the rectifier holds the recorded number
 instances and gates, and that a record without a replica entry or with a 0.25 um finger is
 refused. These tests need klayout and fail without it.
 
-The replica and the rectifier were taken through ``signoff run signoff/harvester.toml --only
+On 2026-12-22 the replica and the rectifier were taken through ``signoff run signoff/harvester.toml --only
 drc,lvs,pex`` in a scratch copy of the project, with the schematics written from each record by
 ``kauri_gate.netlist`` and the cells' ``layout = ""`` lines removed. DRC, LVS and extraction
 passed for both cells from every record below (length x finger width x fingers per unit, and MIM
