@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 LIMITS := signoff/harvester.limits.toml
 
-.PHONY: all tables size layout switch views test check signoff characterise clean
+.PHONY: all tables size layout switch control views test check signoff characterise clean
 
 all: size layout
 
@@ -26,6 +26,10 @@ layout: size
 switch:
 	$(PYTHON) -m kauri_gate $(SPEC) --cells switch --no-simulation
 	$(PYTHON) -m kauri_gate.layout switch --record $(BUILD)/sizing.json --out $(BUILD)/gds
+
+# rebuilds the control netlist alone from the existing tables and record, as its fault builds do
+control:
+	$(PYTHON) -m kauri_gate $(SPEC) --cells control --no-simulation
 
 views: size
 	cp $(BUILD)/views/*.spice views/

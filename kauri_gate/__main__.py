@@ -1,12 +1,18 @@
 import argparse
+import math
 import os
 import json
 import sys
 from pathlib import Path
 
-from . import bench, gmid, kit, netlist, rectifier, spec as specmod, switch
+from concurrent.futures import ThreadPoolExecutor
 
-CELLS = ("switch", "rectifier")
+from . import bench, control, gmid, kit, netlist, rectifier, spec as specmod, switch
+
+CELLS = ("switch", "rectifier", "control")
+CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["offset_mv"],
+                   "delay": ["rise_ns", "fall_ns"],
+                   "trip": ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"]}
 
 
 def load_tables(limits, directory, device):
@@ -90,11 +96,141 @@ def simulate_rectifier(spec, size, build):
              None)]
 
 
+def control_bench(name, views, corner, build):
+    """Figures of one bench, or the reason it printed none."""
+    netlists = [views / "control.spice", views / "switch.spice"]
+    try:
+        return bench.run(f"benches/{name}.sp", netlists, corner, build / "runs" / name / corner.name,
+                         CONTROL_FIGURES[name])
+    except kit.SimulationError as error:
+        return str(error)
+
+
+def run_many(jobs, tasks):
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return list(pool.map(lambda task: task[0](*task[1:]), tasks))
+
+
+def size_control(spec, tables_dir, build, record, jobs, simulate=True):
+    limits = spec.limits
+    nmos = load_tables(limits, tables_dir, "sg13_lv_nmos")
+    pmos = load_tables(limits, tables_dir, "sg13_lv_pmos")
+    if "switch" not in record:
+        raise specmod.SpecError("the control cell is sized after the switch, whose record is missing")
+    switch_w = record["switch"]["w_um"]
+    views = build / "views"
+    stored = record.get("control", {}).get("baseline_ns")
+    delays = None
+    missing = []
+    if not simulate and stored:
+        # a rebuild without simulation keeps the legs of the stored baseline
+        delays = {name: {edge: value * 1e-9 for edge, value in edges.items()} for name, edges in stored.items()}
+        missing = record["control"].get("baseline_missing", [])
+    size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_w, delays=delays)
+    netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
+    if simulate:
+        # legs from the simulated baseline delays of the first netlist
+        results = run_many(jobs, [(control_bench, "delay", views, corner, build) for corner in limits.corners])
+        delays = {corner.name: {"rise": figures["rise_ns"] * 1e-9, "fall": figures["fall_ns"] * 1e-9}
+                  for corner, figures in zip(limits.corners, results) if isinstance(figures, dict)}
+        missing = [corner.name for corner, figures in zip(limits.corners, results) if not isinstance(figures, dict)]
+        if "tt" in missing:
+            raise kit.SimulationError(f"the baseline delay bench printed no figure at tt: {results[0]}")
+        if missing:
+            # a corner too slow for the bench's window sizes the legs as the slowest measured corner
+            print(f"control: no baseline delay at {', '.join(missing)}, the legs are sized from the others")
+            slowest = {edge: max(values[edge] for values in delays.values()) for edge in ("rise", "fall")}
+            delays.update({name: dict(slowest) for name in missing})
+        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_w, delays=delays)
+        netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
+    record["control"] = size.record()
+    if delays is not None:
+        record["control"]["baseline_ns"] = {name: {edge: value * 1e9 for edge, value in edges.items()}
+                                            for name, edges in delays.items()}
+        record["control"]["baseline_missing"] = missing
+    return size, nmos, pmos, delays
+
+
+def bound(value):
+    return "none" if value is None else f"{value:.2f}"
+
+
+def describe_control(size, stream=sys.stdout):
+    reference, inputs, stage = size.reference, size.inputs, size.second_stage
+    legs = size.legs
+    stream.write(
+        f"reference: rppd {reference.rppd_um:g} um and rhigh {reference.rhigh_um:g} um "
+        f"({reference.resistance / 1e6:.2f} MOhm), ratio {reference.ratio}, unit current "
+        f"{reference.current * 1e9:g} nA, spread {min(reference.spread.values()):.2f} to "
+        f"{max(reference.spread.values()):.2f}\n"
+        f"input stage: follower {inputs['follower'].w_um}/{inputs['follower'].l_um} um at "
+        f"{size.units['follower']} units ({size.units['follower_needed_na']:.1f} nA needed at ss_cold for "
+        f"{size.units['pair_gate_ff']:.1f} fF), pair {inputs['pair'].w_um}/{inputs['pair'].l_um} um in "
+        f"{inputs['pair'].fingers} fingers, load {inputs['load'].w_um}/{inputs['load'].l_um} um, offset sigma "
+        f"{inputs['sigma'] * 1e3:.2f} mV, least headroom at {inputs['headroom_corner']}\n"
+        f"second stage: {stage['kind']}, bounds {bound(stage['lower_um'])} to {bound(stage['upper_um'])} um, "
+        f"{stage['w_um']} um with a {stage['sink_units']}-unit sink, buffer "
+        f"{size.devices['buffer_nmos'].w_um} um\n")
+    for name, leg in legs.items():
+        left = max(leg["uncompensated_ns"].values())
+        stream.write(f"{name}: {leg['side']} side, wanted {leg['wanted_mv']:.1f} mV, held {leg['held_mv']:.1f} mV, "
+                     f"extension {leg['built_ratio']:.2f} ({leg['fingers']} fingers), uncompensated "
+                     f"{left:.1f} ns at the worst corner\n")
+    stream.write(f"rc filter: {size.filter['tau_ns']:.0f} ns ({size.filter['resistance_mohm']:.2f} MOhm rhigh, "
+                 f"{size.filter['capacitance_ff']:.1f} fF), allowed {size.rc_bounds[0] * 1e9:.0f} to "
+                 f"{size.rc_bounds[1] * 1e9:.0f} ns\n")
+
+
+def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch_w):
+    limits = spec.limits
+    views = build / "views"
+    slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
+    rows = []
+    typical = limits.corner("tt")
+    current = control.simulate_reference((views / "control.spice").resolve(), typical,
+                                         bench.corner_header(typical).splitlines(),
+                                         build / "runs" / "reference" / "tt")
+    predicted = control.reference_current(size.reference.slope["tt"], typical.temp, size.reference.ratio,
+                                          size.reference.resistance)
+    rows.append(("reference.unit_na", "tt", predicted * 1e9, current * 1e9, None))
+
+    tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip")
+             for corner in limits.corners]
+    tasks.append((control_bench, "offset", views, typical, build))
+    results = run_many(jobs, tasks)
+    found = {(task[1], task[3].name): figures for task, figures in zip(tasks, results)}
+
+    def figure(bench_name, corner_name, name):
+        figures = found[bench_name, corner_name]
+        return figures[name] if isinstance(figures, dict) else math.nan
+    power_row = limits.row("quiescent_power").max
+    for corner in limits.corners:
+        name = corner.name
+        rows.append(("quiescent.power_nw", name, size.power[name] * 1e9, figure("quiescent", name, "power_nw"),
+                     power_row))
+    rows.append(("offset.offset_mv", "tt", 0.0, figure("offset", "tt", "offset_mv"),
+                 limits.row("offset").max))
+    for corner in limits.corners:
+        name = corner.name
+        estimate = control.estimate_delays(size, nmos, pmos, corner, slopes, switch_w)
+        rows.append(("delay.rise_ns", name, estimate["rise"] * 1e9, figure("delay", name, "rise_ns"),
+                     limits.row("delay_rise").max))
+        rows.append(("delay.fall_ns", name, estimate["fall"] * 1e9, figure("delay", name, "fall_ns"),
+                     limits.row("delay_fall").max))
+    for corner in limits.corners:
+        name = corner.name
+        trip = control.compensated(size, delays[name], slopes, control.CLAMP_V - corner.vdd)
+        for quantity in ("on_error_mv", "off_error_mv", "rise_ns", "fall_ns"):
+            rows.append((f"trip.{quantity}", name, trip[quantity], figure("trip", name, quantity), None))
+    return rows
+
+
 def print_table(rows, stream=sys.stdout):
     stream.write(f"{'figure':<22}{'corner':<10}{'predicted':>12}{'simulated':>12}{'limit':>10}\n")
     for figure, corner, predicted, simulated, limit in rows:
         bound = "-" if limit is None else f"{limit:.4g}"
-        stream.write(f"{figure:<22}{corner:<10}{predicted:>12.4g}{simulated:>12.4g}{bound:>10}\n")
+        shown = "none" if math.isnan(simulated) else f"{simulated:.4g}"
+        stream.write(f"{figure:<22}{corner:<10}{predicted:>12.4g}{shown:>12}{bound:>10}\n")
 
 
 def main(argv=None):
@@ -129,10 +265,17 @@ def main(argv=None):
             describe_rectifier(size)
             if not args.no_simulation:
                 rows += simulate_rectifier(spec, size, build)
+        if "control" in args.cells:
+            size, nmos, pmos, delays = size_control(spec, args.tables, build, record, args.jobs,
+                                                    simulate=not args.no_simulation)
+            describe_control(size)
+            if not args.no_simulation:
+                rows += simulate_control(spec, size, nmos, pmos, delays, build, args.jobs,
+                                         record["switch"]["w_um"])
         record_path.parent.mkdir(parents=True, exist_ok=True)
         record_path.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
-    except (specmod.SpecError, switch.SizingError, rectifier.RectifierError, gmid.TableError, kit.KitError,
-            kit.SimulationError) as error:
+    except (specmod.SpecError, switch.SizingError, rectifier.RectifierError, control.ControlError,
+            gmid.TableError, kit.KitError, kit.SimulationError) as error:
         print(f"kauri_gate: {error}", file=sys.stderr)
         return 1
     if rows:

@@ -1,0 +1,755 @@
+import math
+import re
+from dataclasses import asdict, dataclass
+
+from . import kit as kitmod
+from .rectifier import mim_capacitance
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+HEADROOM_UT = 4.0
+POWER_SIZING_MAX = 225e-9
+OFFSET_CAP = 60e-3
+SIGMAS = 3.0
+FINGER_MIN_UM = 0.3
+GRID_UM = 0.01
+PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
+RESISTORS = ("rppd", "rhigh")
+RESISTOR_WIDTH_UM = 0.5
+SERIES_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
+
+
+class ControlError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+
+
+@dataclass(frozen=True)
+class Mos:
+    device: str
+    w_um: float
+    l_um: float
+    fingers: int
+
+    def __post_init__(self):
+        if self.device not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            raise ControlError(f"unknown device '{self.device}'")
+        if int(self.fingers) != self.fingers or self.fingers < 1:
+            raise ControlError(f"{self.device}: finger count {self.fingers!r} must be a whole number")
+        finger = self.w_um / self.fingers
+        if finger < FINGER_MIN_UM - 1e-9:
+            raise ControlError(f"{self.device}: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
+        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
+            raise ControlError(f"{self.device}: finger width {finger:.4f} um is off the 10 nm grid")
+        if self.l_um <= 0:
+            raise ControlError(f"{self.device}: length {self.l_um!r} must be positive")
+
+    @property
+    def finger_w_um(self):
+        return self.w_um / self.fingers
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um
+
+    def record(self):
+        return asdict(self)
+
+
+# mismatch
+
+def pelgrom(kit=kitmod.KIT):
+    """Threshold mismatch coefficient of each device in V m, read from the kit's mismatch file."""
+    path = kitmod.kit_dir(kit) / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    if not path.is_file():
+        raise ControlError(f"mismatch file {path} is missing")
+    text = path.read_text()
+    coefficients = {}
+    for device, name in (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")):
+        found = re.search(rf"^\.param\s+sg13g2_lv_{name}_delvto_mm\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not found:
+            raise ControlError(f"{path}: no threshold mismatch parameter for {device}")
+        # the kit divides by sqrt(w l) in square micrometres
+        coefficients[device] = float(found[1]) * 1e-6
+    return coefficients
+
+
+def pair_sigma(avt, mos):
+    """Sigma of the threshold difference of two equal devices."""
+    if avt <= 0:
+        raise ControlError(f"mismatch coefficient {avt!r} must be positive")
+    return math.sqrt(2.0) * avt / math.sqrt(mos.area_um2 * 1e-12)
+
+
+def offset_sigma(avt, pair, follower, load, load_gain, follower_gain):
+    """Input offset sigma at vrep: followers in full, pair and loads through the follower gain."""
+    if not 0 < follower_gain <= 1:
+        raise ControlError(f"follower gain {follower_gain!r} must lie in (0, 1]")
+    if load_gain < 0:
+        raise ControlError(f"load gm ratio {load_gain!r} must not be negative")
+    at_pair = math.hypot(pair_sigma(avt["sg13_lv_nmos"], pair),
+                         pair_sigma(avt["sg13_lv_pmos"], load) * load_gain)
+    return math.hypot(pair_sigma(avt["sg13_lv_nmos"], follower), at_pair / follower_gain)
+
+
+# headroom
+
+def _settle(function, start, count=40):
+    value = start
+    for _ in range(count):
+        value = function(value)
+    return value
+
+
+def source_level(table, gate, drain, current, mos):
+    """Source voltage of an NMOS carrying current, its body at 0 V."""
+    def step(source):
+        source = min(max(source, 0.0), 0.6)
+        vgs = table.vgs_for("id", current, vds=max(drain - source, 0.05), vsb=source,
+                            l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
+        return gate - vgs
+    return _settle(step, gate / 2)
+
+
+def diode_drop(table, current, mos):
+    """Source-gate voltage of a diode-connected PMOS."""
+    def step(vsg):
+        return table.vgs_for("id", current, vds=min(max(vsg, 0.05), 0.7), vsb=0.0,
+                             l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
+    return _settle(step, 0.3)
+
+
+@dataclass
+class Headroom:
+    follower_v: float
+    tail_v: float
+    drain_v: float
+    pair_vds: float
+    bound: float
+
+    @property
+    def margin(self):
+        return self.pair_vds - self.bound
+
+
+def headroom(nmos, pmos, corner, follower, pair, load, follower_current, tail_current):
+    vdd = corner.vdd
+    follower_v = source_level(nmos, vdd, vdd, follower_current, follower)
+    drain_v = vdd - diode_drop(pmos, tail_current / 2, load)
+    tail_v = source_level(nmos, follower_v, drain_v, tail_current / 2, pair)
+    return Headroom(follower_v, tail_v, drain_v, drain_v - tail_v,
+                    HEADROOM_UT * thermal_voltage(corner.temp))
+
+
+def check_headroom(points):
+    """points: corner name to Headroom. Refuses a pair with less than 4 UT of drain-source voltage."""
+    if not points:
+        raise ControlError("no corner given for the headroom check")
+    for name, point in points.items():
+        if point.pair_vds < point.bound:
+            raise ControlError(f"input pair has {point.pair_vds * 1e3:.1f} mV of drain-source voltage at "
+                               f"{name}, under 4 UT ({point.bound * 1e3:.1f} mV)")
+    return min(points, key=lambda name: points[name].margin)
+
+
+# power
+
+def power_sum(branches, leakage, supply, limit=POWER_SIZING_MAX):
+    """branches: name to {corner: current}; leakage and supply: {corner: value}. Returns totals and the worst corner."""
+    corners = list(supply)
+    if not corners:
+        raise ControlError("no corner given for the power sum")
+    totals = {}
+    for corner in corners:
+        current = leakage.get(corner)
+        if current is None:
+            raise ControlError(f"no leakage figure at {corner}")
+        for name, values in branches.items():
+            if corner not in values:
+                raise ControlError(f"branch '{name}' has no current at {corner}")
+            if values[corner] < 0:
+                raise ControlError(f"branch '{name}' has a negative current at {corner}")
+            current += values[corner]
+        totals[corner] = current * supply[corner]
+    worst = max(totals, key=totals.get)
+    if totals[worst] > limit:
+        raise ControlError(f"control power {totals[worst] * 1e9:.1f} nW at {worst} is above the "
+                           f"{limit * 1e9:g} nW sizing bound")
+    return totals, worst
+
+
+# reference
+
+def slope_factor(table, current, mos, vds, temp_c):
+    vgs = table.vgs_for("id", current, vds=vds, l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6,
+                        fingers=mos.fingers)
+    gm_id = table.lookup("gm_id", vgs=vgs, vds=vds, l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6)
+    return 1.0 / (gm_id * thermal_voltage(temp_c))
+
+
+def reference_current(n, temp_c, ratio, resistance):
+    if ratio <= 1 or resistance <= 0:
+        raise ControlError(f"beta multiplier needs a ratio above 1 and a positive resistor, got {ratio}, {resistance}")
+    return n * thermal_voltage(temp_c) * math.log(ratio) / resistance
+
+
+def resistor_deck(corner, length_um):
+    lines = [f"* resistors at {corner.name}",
+             f".lib cornerRES.lib res_{corner.res}",
+             f".temp {corner.temp:g}"]
+    for index, kind in enumerate(RESISTORS):
+        lines += [f"v{index} top{index} 0 0.1",
+                  f"x{index} top{index} 0 0 {kind} w={RESISTOR_WIDTH_UM}u l={length_um}u b=0"]
+    lines += [".control", "op"]
+    lines += [f"print -0.1 / i(v{index})" for index in range(len(RESISTORS))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def resistor_values(corners, run_dir, length_um=100.0):
+    """Resistance of each kit resistor of one geometry at each corner, from the kit's models."""
+    values = {kind: {} for kind in RESISTORS}
+    for corner in corners:
+        output = kitmod.run_ngspice(resistor_deck(corner, length_um), f"{run_dir}/{corner.name}",
+                                    name="resistors.sp")
+        found = re.findall(r"^-0\.1 / i\(v(\d)\)\s*=\s*([-+0-9.eE]+)", output, re.M)
+        if len(found) != len(RESISTORS):
+            raise kitmod.SimulationError(f"resistor run at {corner.name} printed {len(found)} of "
+                                         f"{len(RESISTORS)} values")
+        for index, value in found:
+            values[RESISTORS[int(index)]][corner.name] = float(value)
+    return values
+
+
+def current_spread(shares, values, slope, temps, typical="tt"):
+    """Relative current of a beta multiplier at each corner for a series resistor with the given
+    share of rhigh at the typical corner."""
+    spreads = {}
+    for share in shares:
+        relative = {}
+        for corner in temps:
+            resistance = ((1 - share) * values["rppd"][corner] / values["rppd"][typical]
+                          + share * values["rhigh"][corner] / values["rhigh"][typical])
+            relative[corner] = slope[corner] * thermal_voltage(temps[corner]) / resistance
+        base = relative[typical]
+        spreads[share] = {corner: value / base for corner, value in relative.items()}
+    return spreads
+
+
+def choose_resistor(spreads):
+    """Share of rhigh with the smallest ratio of highest to lowest current."""
+    if not spreads:
+        raise ControlError("no resistor option to choose from")
+    def ratio(share):
+        values = spreads[share].values()
+        return max(values) / min(values)
+    return min(spreads, key=ratio)
+
+
+# second stage and buffer
+
+def _first(test, low, high, steps=60):
+    """Smallest width in [low, high] where a test that turns true once is true."""
+    if test(low):
+        return low
+    if not test(high):
+        return None
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if test(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def stage_bounds(pull_up_per_um, sink, drain_cap_per_um, gate_cap_per_um, fixed_cap, switch_w_um,
+                 swing, rise_time, fall_time, low_um=0.3, high_um=100.0):
+    """Width bounds of the second-stage PMOS with a fixed sink: the rise needs enough pull-up over
+    the sink, the fall needs the sink to discharge the output, whose load grows with the width
+    through the buffer at the geometric mean."""
+    if min(pull_up_per_um, sink, rise_time, fall_time, swing) <= 0:
+        raise ControlError("second-stage bounds need positive currents, swing and times")
+
+    def load(width):
+        return fixed_cap + drain_cap_per_um * width + gate_cap_per_um * math.sqrt(width * switch_w_um)
+
+    def rises(width):
+        net = pull_up_per_um * width - sink
+        return net > 0 and load(width) * swing / net <= rise_time
+
+    def falls(width):
+        return load(width) * swing / sink <= fall_time
+
+    lower = _first(rises, low_um, high_um)
+    upper = _first(lambda width: not falls(width), low_um, high_um)
+    if upper == low_um:
+        upper = None
+    elif upper is None:
+        upper = high_um
+    return lower, upper
+
+
+def choose_stage(lower, upper):
+    if lower is None or upper is None or lower > upper:
+        return "class_ab", None
+    return "fixed", math.sqrt(lower * upper)
+
+
+def buffer_width(stage_w_um, switch_w_um):
+    if stage_w_um <= 0 or switch_w_um <= 0:
+        raise ControlError("buffer width needs positive second-stage and switch widths")
+    return round(math.sqrt(stage_w_um * switch_w_um) / GRID_UM) * GRID_UM
+
+
+# proteresis
+
+def compensating_offset(delay, slope):
+    if delay < 0 or slope <= 0:
+        raise ControlError(f"delay {delay!r} and slope {slope!r} must be a delay and a positive slope")
+    return delay * slope
+
+
+def leg_sides(output_high_above=True, inversions=1, switch_closes_low=True):
+    """Mirror device each leg extends, from the chain comparator output -> inverters -> switch gate."""
+    if inversions < 0 or int(inversions) != inversions:
+        raise ControlError(f"inversion count {inversions!r} must be a whole number")
+    gate_low_above = output_high_above == (inversions % 2 == 1)
+    if gate_low_above != switch_closes_low:
+        raise ControlError("this chain opens the switch while vrep is above vload")
+    closing_level_high = output_high_above
+    toward_close = "pull_up" if closing_level_high else "pull_down"
+    toward_open = "pull_down" if closing_level_high else "pull_up"
+    return {"early_on": toward_close, "early_off": toward_open}
+
+
+def leg_ratio(table, offset, follower_gain, vgs, vds, vsb, mos):
+    """Mirror extension that balances the pair's large-signal current ratio at the offset."""
+    half = offset * follower_gain / 2
+    geometry = dict(vds=vds, vsb=vsb, l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
+    high = table.lookup("id", vgs=vgs + half, **geometry)
+    low = table.lookup("id", vgs=vgs - half, **geometry)
+    return high / low - 1.0
+
+
+def cap_offset(offset, sigma, slope, cap=OFFSET_CAP):
+    """Offset held so that it plus 3 sigma stays within the cap, and the delay it leaves."""
+    room = cap - SIGMAS * sigma
+    if room <= 0:
+        raise ControlError(f"3 sigma of {SIGMAS * sigma * 1e3:.1f} mV leaves no room under {cap * 1e3:g} mV")
+    held = min(offset, room)
+    return held, (offset - held) / slope
+
+
+# rc filter
+
+def rc_filter(early_on_offset, fall_slope, burst_width, capacitor_side_um=7.0, margin=1.2):
+    low = 1.5 * early_on_offset / fall_slope
+    high = burst_width / 3
+    if low > high:
+        raise ControlError(f"RC filter needs at least {low * 1e9:.0f} ns but a third of the burst is "
+                           f"{high * 1e9:.0f} ns")
+    tau = min(low * margin, high)
+    capacitance = mim_capacitance(capacitor_side_um, capacitor_side_um)
+    return tau, capacitance, tau / capacitance, low, high
+
+
+@dataclass
+class Reference:
+    unit: Mos
+    ratio: int
+    current: float
+    share: float
+    resistance: float
+    rppd_um: float
+    rhigh_um: float
+    slope: dict
+    spread: dict
+    options: dict
+    per_um: dict
+
+    def record(self):
+        return {"unit": self.unit.record(), "ratio": self.ratio, "current": self.current,
+                "share": self.share, "resistance": self.resistance, "rppd_um": self.rppd_um,
+                "rhigh_um": self.rhigh_um, "slope": self.slope, "spread": self.spread,
+                "options": self.options}
+
+    def at(self, corner):
+        return self.current * self.spread[corner]
+
+
+def size_reference(corners, nmos_tables, unit, ratio, current, run_dir, sample_um=100.0):
+    """Beta multiplier: resistor mix with the smallest current spread, then its length for the
+    unit current at the typical corner."""
+    temps = {corner.name: corner.temp for corner in corners}
+    if "tt" not in temps:
+        raise ControlError("the reference needs the typical corner tt")
+    slope = {name: slope_factor(nmos_tables[name], current, unit, 0.2, temp) for name, temp in temps.items()}
+    values = resistor_values(corners, run_dir, sample_um)
+    spreads = current_spread(SERIES_SHARES, values, slope, temps)
+    share = choose_resistor(spreads)
+    resistance = reference_current(slope["tt"], temps["tt"], ratio, 1.0) / current
+    per_um = {kind: values[kind]["tt"] / sample_um for kind in RESISTORS}
+    rppd_um = round((1 - share) * resistance / per_um["rppd"], 1)
+    rhigh_um = round(share * resistance / per_um["rhigh"], 1)
+    options = {share_option: max(spread.values()) / min(spread.values())
+               for share_option, spread in spreads.items()}
+    return Reference(unit=unit, ratio=ratio, current=current, share=share, resistance=resistance,
+                     rppd_um=rppd_um, rhigh_um=rhigh_um, slope=slope, spread=spreads[share], options=options,
+                     per_um=per_um)
+
+
+# control cell
+
+UNIT = Mos("sg13_lv_nmos", 1.0, 5.0, 1)
+BIAS_UNIT = Mos("sg13_lv_nmos", 0.3, 20.0, 1)
+REFERENCE_RATIO = 4
+REFERENCE_PMOS = Mos("sg13_lv_pmos", 1.0, 4.0, 1)
+STARTUP_INJECT = Mos("sg13_lv_nmos", 0.3, 1.0, 1)
+STARTUP_PULLUP = Mos("sg13_lv_pmos", 0.3, 5.0, 1)
+LEG_SWITCH = Mos("sg13_lv_pmos", 0.3, 0.13, 1)
+LOGIC_PMOS = Mos("sg13_lv_pmos", 0.3, 0.5, 1)
+LOGIC_NMOS = Mos("sg13_lv_nmos", 0.3, 0.5, 1)
+SINK_DIODE = Mos("sg13_lv_nmos", 0.3, 2.0, 1)
+STAGE_SENSE = Mos("sg13_lv_pmos", 0.3, 5.0, 1)
+STAGE_FINGER_UM = 0.3
+STAGE_L_UM = 0.3
+BUFFER_L_UM = 0.13
+FOLLOWERS = (Mos("sg13_lv_nmos", 0.6, 5.0, 2), Mos("sg13_lv_nmos", 1.0, 5.0, 1),
+             Mos("sg13_lv_nmos", 2.0, 5.0, 2))
+PAIRS = (Mos("sg13_lv_nmos", 2.0, 2.0, 2), Mos("sg13_lv_nmos", 2.0, 4.0, 2),
+         Mos("sg13_lv_nmos", 4.0, 4.0, 4))
+LOADS = (Mos("sg13_lv_pmos", 2.0, 1.0, 2), Mos("sg13_lv_pmos", 4.0, 1.0, 4), Mos("sg13_lv_pmos", 4.0, 2.0, 4))
+OFFSET_BUDGET = 12e-3
+WIRING_F = 5e-15
+SINK_RATIO = 8
+MAX_SINK_UNITS = 6
+KICK_SIDE_UM = 2.5
+CLAMP_V = 1.32
+UNIT_CURRENT = 10e-9
+CORE_CURRENT = 20e-9
+LOGIC_GATES = 5
+
+
+def times(mos, count):
+    """The same finger repeated count times as many fingers."""
+    return Mos(mos.device, round(mos.finger_w_um * mos.fingers * count, 4), mos.l_um, mos.fingers * count)
+
+
+def follower_gain(table, vload, current, follower):
+    source = source_level(table, vload, vload, current, follower)
+    point = dict(vgs=vload - source, vds=vload - source, vsb=source, l=follower.l_um * 1e-6,
+                 finger_w=follower.finger_w_um * 1e-6, fingers=follower.fingers)
+    gm = table.lookup("gm", **point)
+    return gm / (gm + table.lookup("gmb", **point) + table.lookup("gds", **point))
+
+
+def pair_point(nmos, pmos, corner, follower, pair, load, follower_current, tail_current):
+    level = headroom(nmos, pmos, corner, follower, pair, load, follower_current, tail_current)
+    return dict(vgs=level.follower_v - level.tail_v, vds=level.pair_vds, vsb=level.tail_v), level
+
+
+def input_stage(corners, nmos, pmos, avt, follower_current, tail_current, budget=OFFSET_BUDGET):
+    """Smallest follower, pair and load whose offset fits the budget with headroom at every corner."""
+    typical = next(corner for corner in corners if corner.name == "tt")
+    tried = []
+    # the pair and load gates load the fast nodes, the follower gate is bootstrapped
+    options = sorted(((f, p, l) for f in FOLLOWERS for p in PAIRS for l in LOADS),
+                     key=lambda option: (option[1].area_um2 + option[2].area_um2, option[0].area_um2))
+    for follower, pair, load in options:
+        point, _ = pair_point(nmos["tt"], pmos["tt"], typical, follower, pair, load, follower_current, tail_current)
+        gain = follower_gain(nmos["tt"], typical.vdd, follower_current, follower)
+        gm_pair = nmos["tt"].lookup("gm", l=pair.l_um * 1e-6, finger_w=pair.finger_w_um * 1e-6,
+                                    fingers=pair.fingers, **point)
+        vsg = diode_drop(pmos["tt"], tail_current / 2, load)
+        gm_load = pmos["tt"].lookup("gm", vgs=vsg, vds=vsg, l=load.l_um * 1e-6,
+                                    finger_w=load.finger_w_um * 1e-6, fingers=load.fingers)
+        sigma = offset_sigma(avt, pair, follower, load, gm_load / gm_pair, gain)
+        if SIGMAS * sigma > budget:
+            tried.append(f"{pair.w_um}/{pair.l_um} pair: 3 sigma {SIGMAS * sigma * 1e3:.1f} mV")
+            continue
+        points = {corner.name: headroom(nmos[corner.name], pmos[corner.name], corner, follower, pair, load,
+                                        follower_current, tail_current) for corner in corners}
+        try:
+            worst = check_headroom(points)
+        except ControlError as error:
+            tried.append(str(error))
+            continue
+        return dict(follower=follower, pair=pair, load=load, sigma=sigma, follower_gain=gain,
+                    load_gain=gm_load / gm_pair, headroom=points, headroom_corner=worst, point=point)
+    raise ControlError("no follower, pair and load meet the offset budget with headroom: " + "; ".join(tried[-3:]))
+
+
+def steered_gate(nmos_ss, vdd, pair, tail_current):
+    """Gate capacitance of the vrep-side pair device with vrep held far above vload: the follower
+    output sits near vload and the device carries the whole tail in strong inversion."""
+    rep = vdd - 0.02
+    tail = source_level(nmos_ss, rep, rep, tail_current, pair)
+    return nmos_ss.lookup("cgg", vgs=rep - tail, vds=0.05, vsb=tail, l=pair.l_um * 1e-6,
+                          finger_w=pair.finger_w_um * 1e-6, fingers=pair.fingers)
+
+
+def follower_sink_units(gate, fall_slope, unit_current_ss):
+    """Follower sink that slews the pair gate 1.5 times faster than the falling ramp at ss_cold."""
+    needed = 1.5 * fall_slope * (gate + WIRING_F)
+    return max(2, math.ceil(needed / unit_current_ss)), needed
+
+
+def leakage(nmos, pmos, devices, vdd):
+    """Off current of the devices that sit with a full supply across them in either state."""
+    total = 0.0
+    for mos in devices:
+        table = nmos if mos.device == "sg13_lv_nmos" else pmos
+        finger = min(table.axes["finger_w"], key=lambda value: abs(value - mos.finger_w_um * 1e-6))
+        length = min(max(mos.l_um * 1e-6, table.axes["l"][0]), table.axes["l"][-1])
+        total += table.lookup("id", vgs=0.0, vds=vdd, l=length, finger_w=finger) * mos.w_um * 1e-6 / finger
+    return total
+
+
+@dataclass
+class ControlSize:
+    reference: Reference
+    inputs: dict
+    devices: dict
+    units: dict
+    second_stage: dict
+    filter: dict
+    legs: dict
+    power: dict
+    power_corner: str
+    branches: dict
+    rc_bounds: tuple
+
+    def record(self):
+        return {
+            "reference": self.reference.record(),
+            "devices": {name: mos.record() for name, mos in self.devices.items()},
+            "units": self.units,
+            "sigma_mv": self.inputs["sigma"] * 1e3,
+            "follower_gain": self.inputs["follower_gain"],
+            "headroom_mv": {name: point.pair_vds * 1e3 for name, point in self.inputs["headroom"].items()},
+            "second_stage": self.second_stage,
+            "filter": self.filter,
+            "legs": self.legs,
+            "power_nw": {name: value * 1e9 for name, value in self.power.items()},
+            "power_corner": self.power_corner,
+        }
+
+    def netlist_context(self):
+        resistor = {"w_um": RESISTOR_WIDTH_UM, "rppd_um": self.reference.rppd_um,
+                    "rhigh_um": self.reference.rhigh_um}
+        return {"devices": {name: mos.record() for name, mos in self.devices.items()},
+                "resistor": resistor, "filter": self.filter,
+                "class_ab": self.second_stage["kind"] == "class_ab", "kick_side_um": KICK_SIDE_UM}
+
+
+def second_stage(nmos, pmos, corners, levels, fixed_sink, buffer_gate_per_um, switch_w_um, limits):
+    """Second-stage PMOS width bounds at ss_cold and fs with a fixed sink."""
+    lowers, uppers = [], []
+    for corner in corners:
+        level = levels[corner.name]
+        vsg = corner.vdd - (level.tail_v + 0.03)
+        per_um = pmos[corner.name].lookup("id", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
+                                          finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
+        drain = pmos[corner.name].lookup("cgd", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
+                                         finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
+        lower, upper = stage_bounds(per_um, fixed_sink[corner.name], drain, buffer_gate_per_um[corner.name],
+                                    WIRING_F, switch_w_um, corner.vdd / 2, limits["rise"] / 2,
+                                    limits["fall"] / 2)
+        lowers.append(lower)
+        uppers.append(upper)
+    lower = None if None in lowers else max(lowers)
+    upper = None if None in uppers else min(uppers)
+    kind, width = choose_stage(lower, upper)
+    # the smallest width that meets the rise, because a wider stage loads the first stage and the buffer
+    width = lower if lower is not None else STAGE_FINGER_UM * 2
+    fingers = max(2, math.ceil(width / STAGE_FINGER_UM - 1e-9))
+    return {"kind": kind, "lower_um": lower, "upper_um": upper, "fingers": fingers,
+            "w_um": round(fingers * STAGE_FINGER_UM, 4)}
+
+
+def size_legs(nmos, corners, inputs, delays, slopes, sigma):
+    """Early-on and early-off extensions from the baseline delays, capped at the worst corner."""
+    sides = leg_sides(output_high_above=True, inversions=1, switch_closes_low=True)
+    legs = {}
+    for leg, edge, slope in (("early_on", "rise", slopes["rise"]), ("early_off", "fall", slopes["fall"])):
+        wanted = compensating_offset(delays["tt"][edge], slope)
+        worst = max(compensating_offset(delays[corner.name][edge], slope) for corner in corners)
+        held, _ = cap_offset(max(wanted, worst), sigma, slope)
+        held = min(held, wanted)
+        ratio = leg_ratio(nmos["tt"], held, inputs["follower_gain"], mos=inputs["pair"], **inputs["point"])
+        load = inputs["load"]
+        fingers = max(1, round(ratio * load.fingers))
+        legs[leg] = {"side": sides[leg], "edge": edge, "wanted_mv": wanted * 1e3, "held_mv": held * 1e3,
+                     "ratio": ratio, "fingers": fingers, "built_ratio": fingers / load.fingers,
+                     "uncompensated_ns": {corner.name: max(0.0, delays[corner.name][edge]
+                                                           - held / slope) * 1e9
+                                          for corner in corners}}
+    return legs
+
+
+def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
+    corners = spec.limits.corners
+    by_name = {corner.name: corner for corner in corners}
+    limits = {"rise": spec.limits.row("delay_rise").max * 1e-9, "fall": spec.limits.row("delay_fall").max * 1e-9}
+    slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
+    avt = pelgrom(spec.kit)
+
+    # the core runs at twice the sink unit, which halves its resistor and the settling time
+    reference = size_reference(corners, nmos, UNIT, REFERENCE_RATIO, CORE_CURRENT, resistor_runs)
+    unit_at = {corner.name: reference.at(corner.name) * UNIT_CURRENT / CORE_CURRENT for corner in corners}
+    core_fingers = round(CORE_CURRENT / UNIT_CURRENT)
+    tail_units = max(1, round(spec["bias.tail"] / UNIT_CURRENT))
+
+    inputs = input_stage(corners, nmos, pmos, avt, 5 * UNIT_CURRENT, spec["bias.tail"])
+    gate = steered_gate(nmos["ss_cold"], by_name["ss_cold"].vdd, inputs["pair"], tail_units * unit_at["ss_cold"])
+    follower_units, needed = follower_sink_units(gate, slopes["fall"], unit_at["ss_cold"])
+    inputs = input_stage(corners, nmos, pmos, avt, follower_units * UNIT_CURRENT, spec["bias.tail"])
+
+    levels = {name: headroom(nmos[name], pmos[name], by_name[name], inputs["follower"], inputs["pair"],
+                             inputs["load"], follower_units * unit_at[name], tail_units * unit_at[name])
+              for name in ("ss_cold", "fs")}
+    buffer_gate = {}
+    for name in ("ss_cold", "fs"):
+        vdd = by_name[name].vdd
+        buffer_gate[name] = sum(table[name].lookup("cgg", vgs=vdd / 2, vds=vdd / 2, l=BUFFER_L_UM * 1e-6,
+                                                   finger_w=1e-6) for table in (nmos, pmos)) / 1.0
+    stage_corners = [by_name["ss_cold"], by_name["fs"]]
+    for sink_units in range(1, MAX_SINK_UNITS + 1):
+        fixed = {name: sink_units * unit_at[name] for name in ("ss_cold", "fs")}
+        stage = second_stage(nmos, pmos, stage_corners, levels, fixed, buffer_gate, switch_w_um, limits)
+        if stage["kind"] == "fixed":
+            break
+    stage["sink_units"] = sink_units
+    buffer_um = buffer_width(stage["w_um"], switch_w_um)
+
+    load = inputs["load"]
+    devices = {
+        "unit": UNIT, "multiplied": times(UNIT, REFERENCE_RATIO), "reference_pmos": REFERENCE_PMOS,
+        "startup_inject": STARTUP_INJECT, "startup_pullup": STARTUP_PULLUP,
+        "follower": inputs["follower"], "pair": inputs["pair"], "load": load,
+        "bias_unit": BIAS_UNIT, "bias_diode": times(BIAS_UNIT, core_fingers),
+        "tail_sink": times(BIAS_UNIT, tail_units),
+        "follower_sink": times(BIAS_UNIT, follower_units), "fixed_sink": times(BIAS_UNIT, sink_units),
+        "stage": Mos("sg13_lv_pmos", stage["w_um"], STAGE_L_UM, stage["fingers"]),
+        "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": times(SINK_DIODE, SINK_RATIO),
+        "buffer_pmos": Mos("sg13_lv_pmos", buffer_um, BUFFER_L_UM, 1),
+        "buffer_nmos": Mos("sg13_lv_nmos", buffer_um, BUFFER_L_UM, 1),
+        "leg_switch": LEG_SWITCH, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
+    }
+
+    # legs: the plan's estimate until the baseline delays are simulated
+    if delays is None:
+        delays = {corner.name: {"rise": 30e-9, "fall": 90e-9} for corner in corners}
+    sigma = inputs["sigma"]
+    legs = size_legs(nmos, corners, inputs, delays, slopes, sigma)
+    for leg in ("early_on", "early_off"):
+        devices[leg] = Mos("sg13_lv_pmos", round(load.finger_w_um * legs[leg]["fingers"], 4), load.l_um,
+                           legs[leg]["fingers"])
+
+    tau, capacitance, resistance, low, high = rc_filter(legs["early_on"]["held_mv"] * 1e-3, slopes["fall"],
+                                                        spec["slopes.burst_width"])
+    rhigh_per_um = reference.per_um["rhigh"]
+    filter_ = {"tau_ns": tau * 1e9, "capacitance_ff": capacitance * 1e15, "resistance_mohm": resistance / 1e6,
+               "side_um": 7.0, "w_um": RESISTOR_WIDTH_UM, "rhigh_um": round(resistance / rhigh_per_um, 1)}
+
+    # power in the worse state at every corner
+    sense_ratio = (STAGE_SENSE.w_um / STAGE_SENSE.l_um) / (load.w_um / load.l_um)
+    branches = {}
+    for corner in corners:
+        unit = unit_at[corner.name]
+        common = (3 * core_fingers + 2 * follower_units + tail_units) * unit
+        open_state = common + (sense_ratio * tail_units * unit if stage["kind"] == "class_ab" else 0.0)
+        closed_state = common + sink_units * unit
+        branches[corner.name] = {"reference": 3 * core_fingers * unit, "followers": 2 * follower_units * unit,
+                                 "tail": tail_units * unit, "second_stage": max(open_state, closed_state) - common}
+    off_devices = [devices[name] for name in ("buffer_pmos", "buffer_nmos", "stage")] + \
+        [LOGIC_PMOS, LOGIC_NMOS] * LOGIC_GATES
+    leak = {corner.name: leakage(nmos[corner.name], pmos[corner.name], off_devices, corner.vdd) for corner in corners}
+    names = ("reference", "followers", "tail", "second_stage")
+    power, worst = power_sum({name: {corner: branches[corner][name] for corner in branches} for name in names},
+                             leak, {corner.name: corner.vdd for corner in corners})
+
+    units = {"tail": tail_units, "follower": follower_units, "fixed_sink": sink_units,
+             "follower_needed_na": needed * 1e9, "pair_gate_ff": gate * 1e15}
+    return ControlSize(reference=reference, inputs=inputs, devices=devices, units=units, second_stage=stage,
+                       filter=filter_, legs=legs, power=power, power_corner=worst, branches=branches,
+                       rc_bounds=(low, high))
+
+
+# predicted delays
+
+def estimate_delays(size, nmos, pmos, corner, slopes, switch_w_um):
+    """Edge delays of the baseline comparator from a charge model of its three nodes."""
+    name = corner.name
+    vdd = corner.vdd
+    unit = size.reference.at(name)
+    tail = size.units["tail"] * unit
+    sink = size.units["fixed_sink"] * unit
+    inputs, devices = size.inputs, size.devices
+    level = headroom(nmos[name], pmos[name], corner, inputs["follower"], inputs["pair"], inputs["load"],
+                     size.units["follower"] * unit, tail)
+    stage, load, buffer = devices["stage"], inputs["load"], devices["buffer_nmos"]
+
+    def cap(table, mos, vgs, vds, quantity):
+        finger = min(table.axes["finger_w"], key=lambda value: abs(value - mos.finger_w_um * 1e-6))
+        length = min(max(mos.l_um * 1e-6, table.axes["l"][0]), table.axes["l"][-1])
+        return table.lookup(quantity, vgs=vgs, vds=vds, l=length, finger_w=finger) * mos.w_um * 1e-6 / finger
+
+    diode_vsg = vdd - level.drain_v
+    legs = (devices["early_on"], devices["early_off"])
+    first = (cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgg")
+             + 10 * cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgd")
+             + cap(pmos[name], load, diode_vsg, diode_vsg, "cgd") + cap(pmos[name], legs[1], diode_vsg, diode_vsg, "cgd")
+             + WIRING_F)
+    out = (cap(nmos[name], buffer, vdd / 2, vdd / 2, "cgg") + cap(pmos[name], devices["buffer_pmos"], vdd / 2,
+                                                                   vdd / 2, "cgg")
+           + cap(pmos[name], stage, 0.0, vdd / 2, "cgd") + WIRING_F)
+    switch_gate = 1.5e-15 * switch_w_um * 0.5 * 10
+    gain = inputs["follower_gain"]
+    gm_pair = nmos[name].lookup("gm", l=inputs["pair"].l_um * 1e-6, finger_w=inputs["pair"].finger_w_um * 1e-6,
+                                fingers=inputs["pair"].fingers, **pair_point(nmos[name], pmos[name], corner,
+                                                                             inputs["follower"], inputs["pair"], load,
+                                                                             size.units["follower"] * unit,
+                                                                             tail)[0])
+    # three n UT of differential steer the pair, n UT being ID over gm
+    steer = 3 * (tail / 2) / gm_pair / gain
+    low = level.tail_v + 0.03
+    pull_up = pmos[name].lookup("id", vgs=vdd - low, vds=vdd / 2, l=STAGE_L_UM * 1e-6,
+                                finger_w=STAGE_FINGER_UM * 1e-6, fingers=stage.fingers)
+    drive = nmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6) * buffer.w_um
+    buffer_time = switch_gate * vdd / 2 / drive
+    rise = (steer / slopes["rise"] + first * (vdd - level.drain_v) / tail
+            + out * vdd / 2 / max(pull_up - sink, 1e-12) + buffer_time)
+    swing = level.drain_v - low
+    fall = (steer / slopes["fall"] + math.sqrt(2 * first * swing / (gm_pair * gain * slopes["fall"]))
+            + out * vdd / 2 / sink + buffer_time)
+    return {"rise": rise, "fall": fall}
+
+
+def compensated(size, baseline, slopes, overdrive):
+    """Trip-bench figures predicted from the baseline delays and the held leg offsets. The bench
+    ramps vrep no further than the clamp level, so the rising error stops at that overdrive."""
+    on = size.legs["early_on"]["held_mv"] * 1e-3
+    off = size.legs["early_off"]["held_mv"] * 1e-3
+    rise = baseline["rise"] - on / slopes["rise"]
+    fall = baseline["fall"] - off / slopes["fall"]
+    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9,
+            "on_error_mv": min(slopes["rise"] * rise, overdrive) * 1e3,
+            "off_error_mv": -slopes["fall"] * fall * 1e3}
+
+
+def reference_deck(netlist_path, corner, kit_lines):
+    return "\n".join([f"* reference at {corner.name}", *kit_lines, f".include {netlist_path}",
+                      f"vsup vload 0 {corner.vdd:g}", "xref vload 0 nbias reference", ".control", "op",
+                      "print @n.xref.xmn1.nsg13_lv_nmos[ids]", ".endc", ".end"]) + "\n"
+
+
+def simulate_reference(netlist_path, corner, kit_lines, run_dir):
+    output = kitmod.run_ngspice(reference_deck(netlist_path, corner, kit_lines), run_dir, name="reference.sp")
+    found = re.search(r"^@n\.xref\.xmn1\.nsg13_lv_nmos\[ids\]\s*=\s*([-+0-9.eE]+)", output, re.M)
+    if not found:
+        raise kitmod.SimulationError(f"reference run at {corner.name} printed no branch current")
+    return float(found[1])

@@ -1,0 +1,277 @@
+import math
+
+import pytest
+
+from kauri_gate import control, gmid, kit
+from kauri_gate.spec import load_limits, load_spec
+
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff" / "harvester.limits.toml"
+
+
+def corners():
+    return {corner.name: corner for corner in load_limits(LIMITS).corners}
+
+
+# headroom
+
+def point(vds, temp=27.0):
+    return control.Headroom(0.4, 0.2, 0.2 + vds, vds, control.HEADROOM_UT * control.thermal_voltage(temp))
+
+
+def test_headroom_just_past_bound_is_refused():
+    bound = point(0.0).bound
+    assert bound == pytest.approx(0.1034, abs=1e-3)
+    with pytest.raises(control.ControlError, match="under 4 UT"):
+        control.check_headroom({"tt": point(bound - 1e-4)})
+    assert control.check_headroom({"tt": point(bound + 1e-4)}) == "tt"
+
+
+def test_headroom_worst_corner_in_both_orders():
+    points = {"tt": point(0.20), "fs": point(0.15)}
+    assert control.check_headroom(points) == "fs"
+    assert control.check_headroom(dict(reversed(list(points.items())))) == "fs"
+
+
+def test_headroom_needs_a_corner():
+    with pytest.raises(control.ControlError, match="no corner"):
+        control.check_headroom({})
+
+
+def test_headroom_from_tables_at_every_corner():
+    follower = control.Mos("sg13_lv_nmos", 0.6, 5.0, 2)
+    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    load = control.Mos("sg13_lv_pmos", 8.0, 1.0, 8)
+    points = {}
+    for name, corner in corners().items():
+        nmos = gmid.load("sg13_lv_nmos", name)
+        pmos = gmid.load("sg13_lv_pmos", name)
+        points[name] = control.headroom(nmos, pmos, corner, follower, pair, load, 47e-9, 50e-9)
+        assert 0.0 < points[name].tail_v < points[name].follower_v < corner.vdd
+    control.check_headroom(points)
+
+
+# power
+
+def test_power_corner_just_past_bound_is_refused():
+    supply = {"tt": 0.7, "ff_hot": 0.7}
+    leakage = {"tt": 0.0, "ff_hot": 0.0}
+    limit_current = control.POWER_SIZING_MAX / 0.7
+    branches = {"tail": {"tt": 100e-9, "ff_hot": limit_current * 1.001}}
+    with pytest.raises(control.ControlError, match="ff_hot"):
+        control.power_sum(branches, leakage, supply)
+    branches["tail"]["ff_hot"] = limit_current * 0.999
+    totals, worst = control.power_sum(branches, leakage, supply)
+    assert worst == "ff_hot"
+    assert totals["ff_hot"] == pytest.approx(control.POWER_SIZING_MAX * 0.999)
+
+
+def test_power_worst_corner_in_both_orders():
+    branches = {"tail": {"tt": 50e-9, "ss_cold": 40e-9}, "followers": {"tt": 90e-9, "ss_cold": 70e-9}}
+    leakage = {"tt": 1e-9, "ss_cold": 40e-9}
+    supply = {"tt": 0.7, "ss_cold": 0.7}
+    _, worst = control.power_sum(branches, leakage, supply)
+    _, reverse = control.power_sum(branches, dict(reversed(list(leakage.items()))),
+                                   dict(reversed(list(supply.items()))))
+    assert worst == reverse == "ss_cold"
+
+
+def test_power_missing_or_negative_branch_fails():
+    supply = {"tt": 0.7}
+    with pytest.raises(control.ControlError, match="no current at tt"):
+        control.power_sum({"tail": {}}, {"tt": 0.0}, supply)
+    with pytest.raises(control.ControlError, match="no leakage"):
+        control.power_sum({"tail": {"tt": 1e-9}}, {}, supply)
+    with pytest.raises(control.ControlError, match="negative"):
+        control.power_sum({"tail": {"tt": -1e-9}}, {"tt": 0.0}, supply)
+
+
+# second stage and buffer
+
+def test_stage_bounds_that_overlap_give_the_geometric_mean():
+    lower, upper = control.stage_bounds(100e-9, 30e-9, 1e-15, 2e-15, 2e-15, 12.0, 0.35, 80e-9, 200e-9)
+    assert lower is not None and upper is not None and lower < upper
+    kind, width = control.choose_stage(lower, upper)
+    assert kind == "fixed"
+    assert width == pytest.approx(math.sqrt(lower * upper))
+
+
+def test_stage_bounds_that_do_not_overlap_switch_to_class_ab():
+    # a weak pull-up and a weak sink, as at ss_cold with a fixed 23 nA sink
+    lower, upper = control.stage_bounds(20e-9, 23e-9, 1.5e-15, 2e-15, 4e-15, 12.0, 0.35, 70e-9, 180e-9)
+    assert upper is None or lower is None or lower > upper
+    assert control.choose_stage(lower, upper) == ("class_ab", None)
+
+
+def test_stage_bounds_refuse_a_zero_sink():
+    with pytest.raises(control.ControlError):
+        control.stage_bounds(100e-9, 0.0, 1e-15, 2e-15, 2e-15, 12.0, 0.35, 80e-9, 200e-9)
+
+
+def test_buffer_width_is_the_geometric_mean():
+    assert control.buffer_width(0.6, 12.0) == pytest.approx(2.68, abs=0.005)
+    with pytest.raises(control.ControlError):
+        control.buffer_width(0.0, 12.0)
+
+
+# proteresis
+
+def test_paper_pairs_exactly():
+    for delay, slope, offset in control.PAPER_PAIRS:
+        assert control.compensating_offset(delay, slope) == pytest.approx(offset, rel=1e-12)
+
+
+def test_leg_sides_for_both_output_polarities():
+    assert control.leg_sides(output_high_above=True, inversions=1) == {
+        "early_on": "pull_up", "early_off": "pull_down"}
+    assert control.leg_sides(output_high_above=False, inversions=0) == {
+        "early_on": "pull_down", "early_off": "pull_up"}
+    with pytest.raises(control.ControlError, match="opens the switch"):
+        control.leg_sides(output_high_above=True, inversions=0)
+
+
+def test_offset_just_past_cap_is_capped_with_the_delay_left():
+    sigma = 4e-3
+    room = control.OFFSET_CAP - 3 * sigma
+    held, left = control.cap_offset(room * 0.999, sigma, 3.5e6)
+    assert held == pytest.approx(room * 0.999) and left == 0.0
+    held, left = control.cap_offset(room + 3.5e-3, sigma, 3.5e6)
+    assert held == pytest.approx(room)
+    assert left == pytest.approx(1e-9)
+
+
+def test_leg_ratio_follows_the_pair_current_ratio():
+    table = gmid.load("sg13_lv_nmos", "tt")
+    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    ratio = control.leg_ratio(table, 20e-3, 0.85, vgs=0.2, vds=0.2, vsb=0.2, mos=pair)
+    # weak inversion: exp(dV / (n UT)) - 1 with n between 1.1 and 1.6
+    low = math.exp(0.85 * 20e-3 / (1.6 * control.thermal_voltage(27))) - 1
+    high = math.exp(0.85 * 20e-3 / (1.1 * control.thermal_voltage(27))) - 1
+    assert low < ratio < high
+
+
+def test_garbled_proteresis_inputs_fail():
+    with pytest.raises(control.ControlError):
+        control.compensating_offset(-1e-9, 3.5e6)
+    with pytest.raises(control.ControlError):
+        control.compensating_offset(13e-9, 0.0)
+    with pytest.raises(control.ControlError, match="no room"):
+        control.cap_offset(10e-3, 25e-3, 3.5e6)
+    with pytest.raises(control.ControlError):
+        control.leg_sides(inversions=1.5)
+
+
+# rc filter
+
+def test_rc_filter_bounds():
+    tau, capacitance, resistance, low, high = control.rc_filter(20e-3, 0.6e6, 0.65e-6)
+    assert low == pytest.approx(50e-9)
+    assert high == pytest.approx(0.65e-6 / 3)
+    assert low <= tau <= high
+    assert resistance * capacitance == pytest.approx(tau)
+    with pytest.raises(control.ControlError, match="third of the burst"):
+        control.rc_filter(100e-3, 0.6e6, 0.65e-6)
+
+
+# mismatch
+
+def test_offset_sigma_against_pelgrom():
+    avt = control.pelgrom()
+    assert avt["sg13_lv_nmos"] == pytest.approx(3.9e-9)
+    assert avt["sg13_lv_pmos"] == pytest.approx(2.2e-9)
+    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    # hand: sqrt(2) 3.9 mV um / sqrt(4 um2) = 2.758 mV
+    assert control.pair_sigma(avt["sg13_lv_nmos"], pair) == pytest.approx(2.758e-3, rel=1e-3)
+    follower = control.Mos("sg13_lv_nmos", 0.6, 5.0, 2)
+    load = control.Mos("sg13_lv_pmos", 2.0, 1.0, 2)
+    sigma = control.offset_sigma(avt, pair, follower, load, load_gain=0.5, follower_gain=0.8)
+    hand = math.sqrt((1.414214 * 3.9 / math.sqrt(3.0)) ** 2
+                     + ((1.414214 * 3.9 / 2.0) ** 2 + (1.414214 * 2.2 / math.sqrt(2.0) * 0.5) ** 2) / 0.64)
+    assert sigma == pytest.approx(hand * 1e-3, rel=1e-3)
+
+
+def test_garbled_mismatch_inputs_fail(tmp_path, monkeypatch):
+    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    with pytest.raises(control.ControlError, match="follower gain"):
+        control.offset_sigma(control.pelgrom(), pair, pair, pair, 0.5, 1.5)
+    with pytest.raises(control.ControlError, match="finger width"):
+        control.Mos("sg13_lv_nmos", 0.4, 2.0, 2)
+    with pytest.raises(control.ControlError, match="10 nm"):
+        control.Mos("sg13_lv_nmos", 0.705, 2.0, 2)
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(control.ControlError, match="missing"):
+        control.pelgrom()
+    (models / "sg13g2_moslv_mismatch.lib").write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    with pytest.raises(control.ControlError, match="sg13_lv_pmos"):
+        control.pelgrom()
+
+
+# reference resistor
+
+def test_resistor_with_the_smallest_spread_in_both_orders():
+    flat = {"tt": 1.0, "ss_cold": 0.95, "ff_hot": 1.05}
+    steep = {"tt": 1.0, "ss_cold": 0.6, "ff_hot": 1.8}
+    assert control.choose_resistor({0.0: flat, 1.0: steep}) == 0.0
+    assert control.choose_resistor({1.0: steep, 0.0: flat}) == 0.0
+    with pytest.raises(control.ControlError):
+        control.choose_resistor({})
+
+
+def test_resistor_values_from_the_kit(tmp_path):
+    table = corners()
+    values = control.resistor_values([table["tt"], table["ss_cold"]], tmp_path)
+    # 100 um over the effective widths 0.506 um (rppd) and 0.46 um (rhigh) at 260 and 1360 Ohm per
+    # square, heads left out
+    assert values["rppd"]["tt"] == pytest.approx(100 / 0.506 * 260, rel=0.12)
+    assert values["rhigh"]["tt"] == pytest.approx(100 / 0.46 * 1360, rel=0.12)
+    assert values["rhigh"]["ss_cold"] > values["rhigh"]["tt"]
+
+
+def test_reference_current_formula():
+    # n 1.3, 300.15 K, ln 4, 4.5 MOhm: 10.0 nA by hand
+    assert control.reference_current(1.3, 27.0, 4.0, 4.5e6) == pytest.approx(1.3 * 0.025865 * 1.386294 / 4.5e6,
+                                                                             rel=1e-3)
+    with pytest.raises(control.ControlError):
+        control.reference_current(1.3, 27.0, 1.0, 4.5e6)
+
+
+def test_reference_current_against_simulation(tmp_path):
+    """The beta multiplier alone, rendered from the template, against n UT ln K / R at tt."""
+    from kauri_gate import bench, netlist
+    table = corners()
+    nmos = {name: gmid.load("sg13_lv_nmos", name) for name in table}
+    reference = control.size_reference(list(table.values()), nmos, control.UNIT, control.REFERENCE_RATIO,
+                                       control.CORE_CURRENT, tmp_path / "resistors")
+    # 20 nA by construction: n UT ln 4 over the chosen resistor
+    predicted = control.reference_current(reference.slope["tt"], 27.0, reference.ratio, reference.resistance)
+    assert predicted == pytest.approx(20e-9, rel=1e-6)
+    assert reference.share == 0.0
+    assert 1.2 < reference.slope["tt"] < 1.4
+    spec = load_spec(ROOT / "specs" / "sg13g2_0v7.toml")
+    pmos = {name: gmid.load("sg13_lv_pmos", name) for name in table}
+    size = control.size_control(spec, nmos, pmos, tmp_path / "resistors", 12.0)
+    assert size.reference.rppd_um == reference.rppd_um
+    text = netlist.render("control", spec="tests", **size.netlist_context())
+    path = tmp_path / "reference.spice"
+    path.write_text(text[:text.index(".subckt comparator_pair")])
+    simulated = control.simulate_reference(path, table["tt"], bench.corner_header(table["tt"]).splitlines(),
+                                           tmp_path / "run")
+    assert simulated == pytest.approx(predicted, rel=0.15)
+
+
+def test_compensated_delays_by_hand():
+    class Size:
+        legs = {"early_on": {"held_mv": 35.0}, "early_off": {"held_mv": 30.0}}
+    slopes = {"rise": 3.5e6, "fall": 0.6e6}
+    # rise 30 ns less 35 mV at 3.5 mV/ns is 20 ns and 70 mV over vload; fall 100 ns less 50 ns
+    trip = control.compensated(Size, {"rise": 30e-9, "fall": 100e-9}, slopes, 0.62)
+    assert trip["rise_ns"] == pytest.approx(20.0)
+    assert trip["on_error_mv"] == pytest.approx(70.0)
+    assert trip["fall_ns"] == pytest.approx(50.0)
+    assert trip["off_error_mv"] == pytest.approx(-30.0)
+    # a baseline longer than the ramp to the clamp level reads the clamp overdrive
+    late = control.compensated(Size, {"rise": 400e-9, "fall": 100e-9}, slopes, 0.62)
+    assert late["on_error_mv"] == pytest.approx(620.0)

@@ -1,0 +1,81 @@
+import re
+
+import pytest
+
+from kauri_gate import bench, kit
+from kauri_gate.spec import load_limits
+
+from conftest import CASES, ROOT
+
+STANDIN = CASES / "control_standin.spice"
+
+
+def tt_corner():
+    return load_limits(ROOT / "signoff" / "harvester.limits.toml").corner("tt")
+
+
+def stand_in(tmp_path, **values):
+    text = STANDIN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1
+    path = tmp_path / "control.spice"
+    path.write_text(text)
+    return path
+
+
+def run(name, figures, tmp_path, standin=STANDIN):
+    return bench.run(ROOT / "benches" / f"{name}.sp", [standin, ROOT / "views" / "switch.spice"],
+                     tt_corner(), tmp_path / "run", figures)
+
+
+@pytest.mark.parametrize("roff, ron, off_nw, on_nw", [("3.5meg", "7meg", 140, 70), ("7meg", "3.5meg", 70, 140)])
+def test_quiescent_takes_the_larger_state_in_both_orders(tmp_path, roff, ron, off_nw, on_nw):
+    figures = run("quiescent", ["off_nw", "on_nw", "power_nw"], tmp_path, stand_in(tmp_path, roff=roff, ron=ron))
+    assert figures["off_nw"] == pytest.approx(off_nw, rel=1e-3)
+    assert figures["on_nw"] == pytest.approx(on_nw, rel=1e-3)
+    assert figures["power_nw"] == pytest.approx(140, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [5, -5])
+def test_offset_keeps_its_sign(tmp_path, offset):
+    figures = run("offset", ["offset_mv"], tmp_path, stand_in(tmp_path, offset=f"{offset}m"))
+    assert figures["offset_mv"] == pytest.approx(offset, abs=0.1)
+
+
+@pytest.mark.parametrize("delay_on, delay_off", [(30, 80), (80, 30)])
+def test_delay_tells_the_edges_apart(tmp_path, delay_on, delay_off):
+    # the +5 mV offset decides 5/3.5 ns after the upward crossing and 5/0.6 ns before the downward one
+    standin = stand_in(tmp_path, delay_on=f"{delay_on}n", delay_off=f"{delay_off}n")
+    figures = run("delay", ["rise_ns", "fall_ns"], tmp_path, standin)
+    assert figures["rise_ns"] == pytest.approx(delay_on + 5 / 3.5, abs=0.5)
+    assert figures["fall_ns"] == pytest.approx(delay_off - 5 / 0.6, abs=0.5)
+
+
+def test_trip_errors_and_compensated_delays(tmp_path):
+    figures = run("trip", ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"], tmp_path)
+    assert figures["on_error_mv"] == pytest.approx(-20 + 3.5 * 30, abs=1)
+    assert figures["off_error_mv"] == pytest.approx(10 - 0.6 * 80, abs=1)
+    assert figures["rise_ns"] == pytest.approx(30 - 20 / 3.5, abs=0.5)
+    assert figures["fall_ns"] == pytest.approx(80 - 10 / 0.6, abs=0.5)
+
+
+def test_gating_on_a_deciding_stand_in(tmp_path):
+    figures = run("gating", ["decision_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path)
+    assert figures["decision_ok"] == 1
+    assert figures["gate_high_min_v"] == pytest.approx(0.7 * (1 - 2 ** (-383.33 / 80)), abs=2e-3)
+    # the 20 ns hold step loses about 7 % of a decay that has run for five time constants
+    assert figures["gate_low_max_v"] == pytest.approx(0.7 * 2 ** (-234.29 / 30), rel=0.2)
+
+
+def test_gating_on_a_stand_in_that_never_closes(tmp_path):
+    standin = stand_in(tmp_path, offset="2", early_on="2", early_off="2")
+    figures = run("gating", ["decision_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path, standin)
+    assert figures["decision_ok"] == 0
+    assert figures["gate_low_max_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, figure", [("offset", "offset_mv"), ("delay", "rise_ns")])
+def test_gate_that_never_crosses_gives_no_figure(tmp_path, name, figure):
+    with pytest.raises(kit.SimulationError, match=figure):
+        run(name, [figure], tmp_path, stand_in(tmp_path, offset="2"))

@@ -6,14 +6,14 @@ The tool (Python package `kauri_gate`, run as `python -m kauri_gate SPEC`) reads
 
 ## Status
 
-The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
+The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic: the offset row is met there, while the delay rows, the gating row and the quiescent row at ss_cold are not (doc/control.rst). Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | State |
 | --- | --- | --- |
 | switch | vrec vload gate | sized, laid out, drc, lvs and pex in sign-off |
 | rectifier | rf_p rf_n vrec vss | sized, laid out, drc, lvs and pex in sign-off, clamp not built |
 | replica | rf_p rf_n vrep vss | sized, laid out, drc, lvs and pex in sign-off, clamp not built |
-| control | vrep vload vss prot_en gate | not built |
+| control | vrep vload vss prot_en gate | sized and netlisted, schematic benches in sign-off, delay and gating rows unmet, supply-good detector and layout not built |
 | harvester | rf_p rf_n vload vss prot_en | not built |
 
 ## Set-up and use
@@ -25,7 +25,7 @@ make          # device tables, sizing of specs/sg13g2_0v7.toml, netlists and lay
 make check    # the tests, then signoff run signoff/harvester.toml
 ```
 
-`make check` is the test command. Other targets are `make switch` (the switch alone from the existing tables, as its fault build does) and `make views` (copies the generated netlists into `views/`, which sign-off compares with a fresh build).
+`make check` is the test command. Other targets are `make switch` and `make control` (one cell alone from the existing tables and sizing record, as their fault builds do) and `make views` (copies the generated netlists into `views/`, which sign-off compares with a fresh build).
 
 | Path | Content |
 | --- | --- |
