@@ -19,22 +19,22 @@ Findings on the plan
      - Both comparator inputs at vload = 0.7 V with a PMOS diode load leave the n-type pair 49 to 90 mV short of saturation at tt, fs and ss_cold, against 4 UT needed.
      - high
      - NMOS source followers shift both inputs down and the pair runs in weak inversion. A narrow follower (0.6/10 um) with a wide, short load (10/1 um) gives 146 mV or more at every corner.
-     - Headroom check of the comparator sizer at every corner, with a case just past 4 UT, and the offset, delay and gating rows at fs and ss_cold (comparator sizer and control cell, not built yet).
+     - Headroom check of the comparator sizer at every corner, with a case just past 4 UT (tool tests), and the offset, delay and gating rows at fs and ss_cold on the schematic. The delay and gating rows are unmet there and listed in the pending list.
    * - R2
      - With a reference on rhigh the bias currents rise 1.82 times at ff_hot, which puts control power at 256 nW before leakage.
      - high
      - One current allocation of 162 nA at tt, the resistor chosen for the smallest spread, and a tool power sum over every branch and leakage that fails above 225 nW.
-     - quiescent_power row at ff_hot and a tool test with one corner just past 225 nW (reference sizer and control cell, not built yet).
+     - quiescent_power row at ff_hot on the schematic and a tool test with one corner just past 225 nW. The reference is on rppd, whose current spread over the corners (1.70) is the smallest of the five rppd and rhigh mixes.
    * - R3
      - The rising-edge leg placed by the paper's device name gives ordinary hysteresis in this inversion chain, and its ratio taken from the mirror's gm/ID gives about 127 mV instead of 51 mV, so the gating loop oscillates.
      - high
      - Legs named early-on and early-off and placed from the chain of inversions, k from the pair's large-signal current ratio, each offset capped at 60 mV with 3 sigma, RC time constant at least 1.5 times the early-on offset over 0.6 mV/ns.
-     - Trip bench in the predicted-versus-simulated table, gating row at ff_hot, tool test of the leg side for both polarities (proteresis sizer and trip bench, not built yet).
+     - Trip bench in the tool's predicted-versus-simulated table and a tool test of the leg side for both polarities. The gating row is met at ff_hot and unmet at tt on the schematic, and listed.
    * - R4
      - At ss_cold no second-stage PMOS width meets both delay rows: the rising edge needs 4.2 um or more, the falling edge allows 2 um at most.
      - high
      - The level shift of R1 lowers the first stage's low level, the tool computes both bounds at ss_cold and fs and fails when they do not overlap, and a class AB sink is the alternative.
-     - delay_rise and delay_fall rows at ss_cold and fs, tool test with bounds that do not overlap (comparator sizer, not built yet).
+     - Tool test with bounds that do not overlap, and the delay rows at ss_cold and fs, unmet on the schematic and listed. The control reference page records the analysis and the attempts.
    * - R5
      - Current per width varies up to 2.2 times between 0.3 and 4 um fingers, and the pair's source sits at 0.42 to 0.57 V, outside a VSB grid that ends at 0.4 V.
      - medium
@@ -49,7 +49,7 @@ Findings on the plan
      - A pair device of one 0.3 um finger has no legal half width, so the half-width fault crashes the build instead of failing the offset row.
      - medium
      - Every pair device has at least two fingers, and the fault halves the finger count of one device.
-     - input_pair_half_width fault entry (control cell, not built yet).
+     - input_pair_half_width fault entry on the schematic offset item.
    * - R8
      - Linear interpolation of the 64-point IFFT turns the all-ones burst into a triangle with a PAPR of 19.81 dB instead of 18.06 dB.
      - medium
@@ -84,7 +84,7 @@ Findings on the plan
      - A 20 nA follower sink slews the pair's gate at 0.4 mV/ns at ss_cold, slower than vrep falls, and the switch opens about 430 ns late.
      - high
      - The follower sink is at least 1.5 times 0.6 mV/ns times the pair's gate capacitance at ss_cold, and the delay bench ramps down from the clamp level.
-     - delay_fall row at ss_cold and a tool test of the slew bound (comparator sizer, not built yet).
+     - The follower sink rule of the comparator sizer, read at the steered operating point at ss_cold, and the delay_fall row at ss_cold, unmet on the schematic and listed.
    * - R15
      - Cutting the gaps of the symbol misstates the burst efficiency up to 8 times.
      - medium
@@ -99,7 +99,7 @@ Findings on the plan
      - Slope-armed legs are never armed by any bench, so a reversed early-off leg passes every row.
      - high
      - The trip bench runs at the specified slopes with prot_en high and reports the switching errors and compensated delays with their signs.
-     - Project rows on the compensated delays and the predicted-versus-simulated table (trip bench, not built yet).
+     - The trip bench runs in the tool's predicted-versus-simulated table. The project rows on the compensated delays are not written yet and are listed.
    * - R18
      - The replica's 4.9 GHz ripple on vrep has slopes over 2000 times the arming threshold, so a slope detector stays armed at rest.
      - high
@@ -109,7 +109,7 @@ Findings on the plan
      - rppd gives 0.77 times the tt bias at ss_cold, so a 40 nA follower sink falls under the 36 nA that R14 needs, and a slow band detector acts after the hold bench counts toggles.
      - medium
      - Every bias current is sized at ss_cold and paid for at ff_hot, and each arming option is costed before the choice.
-     - quiescent_power row at ff_hot, delay_fall row at ss_cold and the tool's power sum (control cell, not built yet).
+     - quiescent_power row at ff_hot, delay_fall row at ss_cold and the tool's power sum, which scales every branch by the reference spread at each corner. The arming options are not costed yet.
 
 Cases from the second review
 ----------------------------
@@ -140,3 +140,43 @@ Case 3 was simulated on the rectifier and replica alone, with the sensitivity be
    * - 5
      - Cutting each gap of the 21.33 us symbol to 2 us shortens the record 8 times. Scaling the full symbol first and dividing by the cut record's time reads 40 % for a true 5 %. Scaling the cut record instead lowers the burst peak to about -6 dBm.
      - The full symbol is scaled to -15 dBm average and then cut. Load energy is divided by available energy over the same record, after the control and leakage energy of the removed gap time is subtracted.
+
+Review of the control cell as built
+-----------------------------------
+
+The changed plan of the control cell (the reference core at 20 nA with a separate long bias diode, the fixed second-stage sink chosen from the width bounds, the follower sink read at the steered operating point, and the new branch budget) was given with the specification to one more reviewer. It ran the generated control netlist in ngspice operating-point and transient runs at tt, ss_cold and ff_hot, and found the five cases below. Every figure in the table comes from those runs unless it is marked as arithmetic. The bias diode and its sinks were 0.3/20 um fingers in the reviewed netlist. After the review they were shortened to 0.3/10 um, which brought the quiescent row to a figure at every corner and the gating decision at tt to 1 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - C1
+     - Both delay rows fail by several times: rise 368 ns at tt and 573 ns at ss_cold, fall 355 ns and 743 ns with vrep held at 1.32 V. The mirror diode node carries about 59 fF, 42 fF of it the gates of the two legs, which against a diode gm of 0.72 uS is about 83 ns (arithmetic). Without the legs the tt delays are still 126 and 262 ns.
+     - high
+     - A sizing rule that bounds the first stage's node time constants at ss_cold from the delay rows, and legs drawn at shorter length so that their gate load shrinks.
+     - Open, listed under the delay rows in the pending list.
+   * - C2
+     - With 0.3/20 um sink fingers the bias net carries 96 um2 of gate, charged by one copy of about 13 nA, so nbias at ss_cold is 0.178 V against 0.274 V at the end of the gating bench's first hold, and every decision at ss_cold is wrong.
+     - high
+     - Faster bias settling, by a shorter sink unit or by a start-up path that also lifts nbias, and a check that nbias settles within a fraction of the hold at ss_cold.
+     - Sink unit shortened to 0.3/10 um. The reference itself starts late at ss_cold (nbias 0.16 V at the end of the ramp), so the gating row at ss_cold stays open.
+   * - C3
+     - The follower sink is sized from 17.5 fF of pair gate, but with vrep at 1.32 V the vrep-side device is in triode and the run gives 82 fF at tt and 86 fF at ss_cold, so the rule needs 82 nA at ss_cold against 20.6 nA built. At ss_cold the fall takes 743 ns from 1.32 V against 443 ns from 0.8 V.
+     - high
+     - Read the capacitance at the clamp level, or limit how far the vrep follower output can rise so that the pair stays saturated.
+     - Open. Reading 82 fF would make the follower sinks alone exceed the power bound, so the limit on the follower output is the path. Listed with second review case 4.
+   * - C4
+     - At ff_hot with the switch closed the cell draws 210.5 nW, and the bias spread is 1.48 and 0.72 (tail sink 1.54 and 0.68) against the 1.31 and 0.77 that the resistor alone gives. About 14.5 nW is left for the supply-good detector and the leg arming (arithmetic).
+     - medium
+     - Spreads taken from simulated mirrors, and numeric budgets for the detector and the arming.
+     - Open. The quiescent bench reads 225 nW at ff_hot with the 0.3/10 um unit.
+   * - C5
+     - The followers are single 1/5 um fingers, while the plan asks for at least two fingers on every input-stage device, and the follower sink meets its own minimum by 2 % at ss_cold.
+     - medium
+     - Follower fingers and areas derived from the offset budget, and a netlist with a single-finger input device refused.
+     - The tool refuses a pair device of fewer than two fingers. With two-finger followers no listed follower, pair and load met both the offset budget and the headroom rule at ff_hot, so the follower rule is open.

@@ -404,7 +404,7 @@ def size_reference(corners, nmos_tables, unit, ratio, current, run_dir, sample_u
 # control cell
 
 UNIT = Mos("sg13_lv_nmos", 1.0, 5.0, 1)
-BIAS_UNIT = Mos("sg13_lv_nmos", 0.3, 20.0, 1)
+BIAS_UNIT = Mos("sg13_lv_nmos", 0.3, 10.0, 1)
 REFERENCE_RATIO = 4
 REFERENCE_PMOS = Mos("sg13_lv_pmos", 1.0, 4.0, 1)
 STARTUP_INJECT = Mos("sg13_lv_nmos", 0.3, 1.0, 1)
@@ -459,6 +459,8 @@ def input_stage(corners, nmos, pmos, avt, follower_current, tail_current, budget
     options = sorted(((f, p, l) for f in FOLLOWERS for p in PAIRS for l in LOADS),
                      key=lambda option: (option[1].area_um2 + option[2].area_um2, option[0].area_um2))
     for follower, pair, load in options:
+        if pair.fingers < 2:
+            raise ControlError(f"each pair device needs at least two fingers, got {pair.fingers}")
         point, _ = pair_point(nmos["tt"], pmos["tt"], typical, follower, pair, load, follower_current, tail_current)
         gain = follower_gain(nmos["tt"], typical.vdd, follower_current, follower)
         gm_pair = nmos["tt"].lookup("gm", l=pair.l_um * 1e-6, finger_w=pair.finger_w_um * 1e-6,
