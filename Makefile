@@ -27,9 +27,11 @@ switch:
 	$(PYTHON) -m kauri_gate $(SPEC) --cells switch --no-simulation
 	$(PYTHON) -m kauri_gate.layout switch --record $(BUILD)/sizing.json --out $(BUILD)/gds
 
-# rebuilds the control netlist alone from the existing tables and record, as its fault builds do
+# rebuilds the control netlist alone from the existing tables and record, and puts it in views/
+# because sign-off simulates the committed schematic of a cell without layout, as its fault builds do
 control:
 	$(PYTHON) -m kauri_gate $(SPEC) --cells control --no-simulation
+	cp $(BUILD)/views/control.spice views/control.spice
 
 views: size
 	cp $(BUILD)/views/*.spice views/
