@@ -6,7 +6,7 @@ The tool (Python package `kauri_gate`, run as `python -m kauri_gate SPEC`) reads
 
 ## Status
 
-The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic: the offset row is met there, while the delay rows, the gating row and the quiescent row at ss_cold are not (doc/control.rst). Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
+The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic: the quiescent and offset rows are met there, while the delay rows and the gating row at ss_cold are not (doc/control.rst). Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | State |
 | --- | --- | --- |
@@ -43,12 +43,12 @@ All packages named by the plan are served and used as they are. laygo2 imports P
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-22. That run printed SIGNOFF OPEN with the sensitivity row met after extraction (voc_v 0.632 V at tt).
+The times below are from one run of `.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-22. That run printed SIGNOFF OPEN. On the control schematic the quiescent row (105 to 225 nW) and the offset row (11.95 mV at 3 sigma of 40 samples) were met, while the delay rows and the gating row at ss_cold were not. The sensitivity row was met after extraction (voc_v 0.632 V at tt).
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| Virtual environment | 35 s |
-| Device tables, sizing (switch, rectifier and the schematic sensitivity run), netlists and layouts | 187 s |
-| Tests (69) | 41 s |
-| signoff run, of which 874 s for the spec group (the extracted sensitivity transient) | about 880 s |
-| Whole run | 1148 s |
+| Virtual environment | 28 s |
+| Device tables, sizing (switch, rectifier, control and their short benches), netlists and layouts | 214 s |
+| Tests (104) | 36 s |
+| signoff run, of which 1087 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) | about 1120 s |
+| Whole run | 1398 s |
