@@ -144,7 +144,7 @@ Case 3 was simulated on the rectifier and replica alone, with the sensitivity be
 Review of the control cell as built
 -----------------------------------
 
-The changed plan of the control cell (the reference core at 20 nA with a separate long bias diode, the fixed second-stage sink chosen from the width bounds, the follower sink read at the steered operating point, and the new branch budget) was given with the specification to one more reviewer. It ran the generated control netlist in ngspice operating-point and transient runs at tt, ss_cold and ff_hot, and found the five cases below. Every figure in the table comes from those runs unless it is marked as arithmetic. The bias diode and its sinks were 0.3/20 um fingers in the netlist given to the reviewer. After the review they were shortened to 0.3/10 um, which brought the quiescent row to a figure at every corner and the gating decision at tt to 1 on the schematic.
+The changed plan of the control cell (the reference core at 20 nA with a separate long bias diode, the fixed second-stage sink chosen from the width bounds, the follower sink read at the steered operating point, and the new branch budget) was given with the specification to one more reviewer. It ran the generated control netlist in ngspice operating-point and transient runs at tt, ss_cold and ff_hot in a scratch folder on 2026-12-22, and found the five cases below. Every figure in the table comes from those runs unless it is marked as arithmetic. The bias diode and its sinks were 0.3/20 um fingers in the netlist given to the reviewer. After the review they were shortened to 0.3/10 um, which brought the quiescent row to a figure at every corner and the gating decision at tt to 1 on the schematic (the CI run of 2026-12-22 that the README's CI table records).
 
 .. list-table::
    :header-rows: 1

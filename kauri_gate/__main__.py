@@ -8,6 +8,7 @@ from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, control, gmid, kit, netlist, rectifier, spec as specmod, switch
+from .device import Device, DeviceError
 
 CELLS = ("switch", "rectifier", "control")
 CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["offset_mv"],
@@ -160,7 +161,7 @@ def describe_control(size, stream=sys.stdout):
     legs = size.legs
     stream.write(
         f"reference: rppd {reference.rppd_um:g} um and rhigh {reference.rhigh_um:g} um "
-        f"({reference.resistance / 1e6:.2f} MOhm), ratio {reference.ratio}, unit current "
+        f"({reference.resistance / 1e6:.2f} MOhm), ratio {reference.ratio}, core current "
         f"{reference.current * 1e9:g} nA, spread {min(reference.spread.values()):.2f} to "
         f"{max(reference.spread.values()):.2f}\n"
         f"input stage: follower {inputs['follower'].w_um}/{inputs['follower'].l_um} um at "
@@ -181,7 +182,7 @@ def describe_control(size, stream=sys.stdout):
                  f"{size.rc_bounds[1] * 1e9:.0f} ns\n")
 
 
-def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch_w):
+def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
     limits = spec.limits
     views = build / "views"
     slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
@@ -212,7 +213,7 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch_w):
                  limits.row("offset").max))
     for corner in limits.corners:
         name = corner.name
-        estimate = control.estimate_delays(size, nmos, pmos, corner, slopes, switch_w)
+        estimate = control.estimate_delays(size, nmos, pmos, corner, slopes, switch)
         rows.append(("delay.rise_ns", name, estimate["rise"] * 1e9, figure("delay", name, "rise_ns"),
                      limits.row("delay_rise").max))
         rows.append(("delay.fall_ns", name, estimate["fall"] * 1e9, figure("delay", name, "fall_ns"),
@@ -270,11 +271,13 @@ def main(argv=None):
                                                     simulate=not args.no_simulation)
             describe_control(size)
             if not args.no_simulation:
-                rows += simulate_control(spec, size, nmos, pmos, delays, build, args.jobs,
-                                         record["switch"]["w_um"])
+                switch_record = record["switch"]
+                switch_device = Device(switch_record["device"], switch_record["l_um"], switch_record["finger_w_um"],
+                                       switch_record["fingers"])
+                rows += simulate_control(spec, size, nmos, pmos, delays, build, args.jobs, switch_device)
         record_path.parent.mkdir(parents=True, exist_ok=True)
         record_path.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
-    except (specmod.SpecError, switch.SizingError, rectifier.RectifierError, control.ControlError,
+    except (specmod.SpecError, switch.SizingError, rectifier.RectifierError, control.ControlError, DeviceError,
             gmid.TableError, kit.KitError, kit.SimulationError) as error:
         print(f"kauri_gate: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,9 @@
 import math
 import re
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 
 from . import kit as kitmod
+from .device import GRID_UM, Device
 from .rectifier import mim_capacitance
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -10,8 +11,6 @@ HEADROOM_UT = 4.0
 POWER_SIZING_MAX = 225e-9
 OFFSET_CAP = 60e-3
 SIGMAS = 3.0
-FINGER_MIN_UM = 0.3
-GRID_UM = 0.01
 PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
 RESISTORS = ("rppd", "rhigh")
 RESISTOR_WIDTH_UM = 0.5
@@ -24,38 +23,6 @@ class ControlError(RuntimeError):
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
-
-
-@dataclass(frozen=True)
-class Mos:
-    device: str
-    w_um: float
-    l_um: float
-    fingers: int
-
-    def __post_init__(self):
-        if self.device not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise ControlError(f"unknown device '{self.device}'")
-        if int(self.fingers) != self.fingers or self.fingers < 1:
-            raise ControlError(f"{self.device}: finger count {self.fingers!r} must be a whole number")
-        finger = self.w_um / self.fingers
-        if finger < FINGER_MIN_UM - 1e-9:
-            raise ControlError(f"{self.device}: finger width {finger:.3f} um is under {FINGER_MIN_UM} um")
-        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
-            raise ControlError(f"{self.device}: finger width {finger:.4f} um is off the 10 nm grid")
-        if self.l_um <= 0:
-            raise ControlError(f"{self.device}: length {self.l_um!r} must be positive")
-
-    @property
-    def finger_w_um(self):
-        return self.w_um / self.fingers
-
-    @property
-    def area_um2(self):
-        return self.w_um * self.l_um
-
-    def record(self):
-        return asdict(self)
 
 
 # mismatch
@@ -358,7 +325,7 @@ def rc_filter(early_on_offset, fall_slope, burst_width, capacitor_side_um=7.0, m
 
 @dataclass
 class Reference:
-    unit: Mos
+    unit: Device
     ratio: int
     current: float
     share: float
@@ -403,25 +370,25 @@ def size_reference(corners, nmos_tables, unit, ratio, current, run_dir, sample_u
 
 # control cell
 
-UNIT = Mos("sg13_lv_nmos", 1.0, 5.0, 1)
-BIAS_UNIT = Mos("sg13_lv_nmos", 0.3, 10.0, 1)
+UNIT = Device("sg13_lv_nmos", 5.0, 1.0, 1)
+BIAS_UNIT = Device("sg13_lv_nmos", 10.0, 0.3, 1)
 REFERENCE_RATIO = 4
-REFERENCE_PMOS = Mos("sg13_lv_pmos", 1.0, 4.0, 1)
-STARTUP_INJECT = Mos("sg13_lv_nmos", 0.3, 1.0, 1)
-STARTUP_PULLUP = Mos("sg13_lv_pmos", 0.3, 5.0, 1)
-LEG_SWITCH = Mos("sg13_lv_pmos", 0.3, 0.13, 1)
-LOGIC_PMOS = Mos("sg13_lv_pmos", 0.3, 0.5, 1)
-LOGIC_NMOS = Mos("sg13_lv_nmos", 0.3, 0.5, 1)
-SINK_DIODE = Mos("sg13_lv_nmos", 0.3, 2.0, 1)
-STAGE_SENSE = Mos("sg13_lv_pmos", 0.3, 5.0, 1)
+REFERENCE_PMOS = Device("sg13_lv_pmos", 4.0, 1.0, 1)
+STARTUP_INJECT = Device("sg13_lv_nmos", 1.0, 0.3, 1)
+STARTUP_PULLUP = Device("sg13_lv_pmos", 5.0, 0.3, 1)
+LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
+LOGIC_PMOS = Device("sg13_lv_pmos", 0.5, 0.3, 1)
+LOGIC_NMOS = Device("sg13_lv_nmos", 0.5, 0.3, 1)
+SINK_DIODE = Device("sg13_lv_nmos", 2.0, 0.3, 1)
+STAGE_SENSE = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 STAGE_FINGER_UM = 0.3
 STAGE_L_UM = 0.3
 BUFFER_L_UM = 0.13
-FOLLOWERS = (Mos("sg13_lv_nmos", 0.6, 5.0, 2), Mos("sg13_lv_nmos", 1.0, 5.0, 1),
-             Mos("sg13_lv_nmos", 2.0, 5.0, 2))
-PAIRS = (Mos("sg13_lv_nmos", 2.0, 2.0, 2), Mos("sg13_lv_nmos", 2.0, 4.0, 2),
-         Mos("sg13_lv_nmos", 4.0, 4.0, 4))
-LOADS = (Mos("sg13_lv_pmos", 2.0, 1.0, 2), Mos("sg13_lv_pmos", 4.0, 1.0, 4), Mos("sg13_lv_pmos", 4.0, 2.0, 4))
+FOLLOWERS = (Device("sg13_lv_nmos", 5.0, 0.3, 2), Device("sg13_lv_nmos", 5.0, 1.0, 1),
+             Device("sg13_lv_nmos", 5.0, 1.0, 2))
+PAIRS = (Device("sg13_lv_nmos", 2.0, 1.0, 2), Device("sg13_lv_nmos", 4.0, 1.0, 2),
+         Device("sg13_lv_nmos", 4.0, 1.0, 4))
+LOADS = (Device("sg13_lv_pmos", 1.0, 1.0, 2), Device("sg13_lv_pmos", 1.0, 1.0, 4), Device("sg13_lv_pmos", 2.0, 1.0, 4))
 OFFSET_BUDGET = 12e-3
 WIRING_F = 5e-15
 SINK_RATIO = 8
@@ -431,11 +398,6 @@ CLAMP_V = 1.32
 UNIT_CURRENT = 10e-9
 CORE_CURRENT = 20e-9
 LOGIC_GATES = 5
-
-
-def times(mos, count):
-    """The same finger repeated count times as many fingers."""
-    return Mos(mos.device, round(mos.finger_w_um * mos.fingers * count, 4), mos.l_um, mos.fingers * count)
 
 
 def follower_gain(table, vload, current, follower):
@@ -501,13 +463,8 @@ def follower_sink_units(gate, fall_slope, unit_current_ss):
 
 def leakage(nmos, pmos, devices, vdd):
     """Off current of the devices that sit with a full supply across them in either state."""
-    total = 0.0
-    for mos in devices:
-        table = nmos if mos.device == "sg13_lv_nmos" else pmos
-        finger = min(table.axes["finger_w"], key=lambda value: abs(value - mos.finger_w_um * 1e-6))
-        length = min(max(mos.l_um * 1e-6, table.axes["l"][0]), table.axes["l"][-1])
-        total += table.lookup("id", vgs=0.0, vds=vdd, l=length, finger_w=finger) * mos.w_um * 1e-6 / finger
-    return total
+    return sum(mos.nearest(nmos if mos.device == "sg13_lv_nmos" else pmos, "id", vgs=0.0, vds=vdd)
+               for mos in devices)
 
 
 @dataclass
@@ -629,16 +586,16 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
 
     load = inputs["load"]
     devices = {
-        "unit": UNIT, "multiplied": times(UNIT, REFERENCE_RATIO), "reference_pmos": REFERENCE_PMOS,
+        "unit": UNIT, "multiplied": UNIT.times(REFERENCE_RATIO), "reference_pmos": REFERENCE_PMOS,
         "startup_inject": STARTUP_INJECT, "startup_pullup": STARTUP_PULLUP,
         "follower": inputs["follower"], "pair": inputs["pair"], "load": load,
-        "bias_unit": BIAS_UNIT, "bias_diode": times(BIAS_UNIT, core_fingers),
-        "tail_sink": times(BIAS_UNIT, tail_units),
-        "follower_sink": times(BIAS_UNIT, follower_units), "fixed_sink": times(BIAS_UNIT, sink_units),
-        "stage": Mos("sg13_lv_pmos", stage["w_um"], STAGE_L_UM, stage["fingers"]),
-        "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": times(SINK_DIODE, SINK_RATIO),
-        "buffer_pmos": Mos("sg13_lv_pmos", buffer_um, BUFFER_L_UM, 1),
-        "buffer_nmos": Mos("sg13_lv_nmos", buffer_um, BUFFER_L_UM, 1),
+        "bias_unit": BIAS_UNIT, "bias_diode": BIAS_UNIT.times(core_fingers),
+        "tail_sink": BIAS_UNIT.times(tail_units),
+        "follower_sink": BIAS_UNIT.times(follower_units), "fixed_sink": BIAS_UNIT.times(sink_units),
+        "stage": Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, stage["fingers"]),
+        "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": SINK_DIODE.times(SINK_RATIO),
+        "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, buffer_um, 1),
+        "buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, buffer_um, 1),
         "leg_switch": LEG_SWITCH, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
 
@@ -648,8 +605,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
     sigma = inputs["sigma"]
     legs = size_legs(nmos, corners, inputs, delays, slopes, sigma)
     for leg in ("early_on", "early_off"):
-        devices[leg] = Mos("sg13_lv_pmos", round(load.finger_w_um * legs[leg]["fingers"], 4), load.l_um,
-                           legs[leg]["fingers"])
+        devices[leg] = Device("sg13_lv_pmos", load.l_um, load.finger_w_um, legs[leg]["fingers"])
 
     tau, capacitance, resistance, low, high = rc_filter(legs["early_on"]["held_mv"] * 1e-3, slopes["fall"],
                                                         spec["slopes.burst_width"])
@@ -683,7 +639,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
 
 # predicted delays
 
-def estimate_delays(size, nmos, pmos, corner, slopes, switch_w_um):
+def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     """Edge delays of the baseline comparator from a charge model of its three nodes."""
     name = corner.name
     vdd = corner.vdd
@@ -696,12 +652,11 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch_w_um):
     stage, load, buffer = devices["stage"], inputs["load"], devices["buffer_nmos"]
 
     def cap(table, mos, vgs, vds, quantity):
-        finger = min(table.axes["finger_w"], key=lambda value: abs(value - mos.finger_w_um * 1e-6))
-        length = min(max(mos.l_um * 1e-6, table.axes["l"][0]), table.axes["l"][-1])
-        return table.lookup(quantity, vgs=vgs, vds=vds, l=length, finger_w=finger) * mos.w_um * 1e-6 / finger
+        return mos.nearest(table, quantity, vgs=vgs, vds=vds)
 
     diode_vsg = vdd - level.drain_v
     legs = (devices["early_on"], devices["early_off"])
+    # the second stage's drain capacitance counts ten times, a rough Miller gain at its threshold
     first = (cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgg")
              + 10 * cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgd")
              + cap(pmos[name], load, diode_vsg, diode_vsg, "cgd") + cap(pmos[name], legs[1], diode_vsg, diode_vsg, "cgd")
@@ -709,7 +664,7 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch_w_um):
     out = (cap(nmos[name], buffer, vdd / 2, vdd / 2, "cgg") + cap(pmos[name], devices["buffer_pmos"], vdd / 2,
                                                                    vdd / 2, "cgg")
            + cap(pmos[name], stage, 0.0, vdd / 2, "cgd") + WIRING_F)
-    switch_gate = 1.5e-15 * switch_w_um * 0.5 * 10
+    switch_gate = cap(pmos[name], switch, vdd / 2, vdd / 2, "cgg")
     gain = inputs["follower_gain"]
     gm_pair = nmos[name].lookup("gm", l=inputs["pair"].l_um * 1e-6, finger_w=inputs["pair"].finger_w_um * 1e-6,
                                 fingers=inputs["pair"].fingers, **pair_point(nmos[name], pmos[name], corner,

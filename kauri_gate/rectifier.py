@@ -7,12 +7,11 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import kit
+from .device import GRID_UM, MIN_FINGER_UM, Device
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 MIN_L_UM = 0.13
-MIN_FINGER_UM = 0.3
-GRID_UM = 0.01
 PMOS_RATIO = 2
 
 # cmim of the kit: 1.5 fF/um2 and 40 aF/um of edge (cap_typ); the layout draws sides of 2 um or more
@@ -49,24 +48,6 @@ class RectifierError(RuntimeError):
 
 def round_down(value_um, step=GRID_UM):
     return math.floor(value_um / step + 1e-9) * step
-
-
-@dataclass
-class Device:
-    device: str
-    l_um: float
-    finger_w_um: float
-    fingers: int
-
-    @property
-    def w_um(self):
-        return round(self.finger_w_um * self.fingers, 4)
-
-    def record(self):
-        return dict(asdict(self), w_um=self.w_um)
-
-    def times(self, count):
-        return Device(self.device, self.l_um, self.finger_w_um, self.fingers * count)
 
 
 @dataclass

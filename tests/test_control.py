@@ -3,6 +3,7 @@ import math
 import pytest
 
 from kauri_gate import control, gmid, kit
+from kauri_gate.device import Device, DeviceError
 from kauri_gate.spec import load_limits, load_spec
 
 from conftest import ROOT
@@ -40,9 +41,9 @@ def test_headroom_needs_a_corner():
 
 
 def test_headroom_from_tables_at_every_corner():
-    follower = control.Mos("sg13_lv_nmos", 0.6, 5.0, 2)
-    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
-    load = control.Mos("sg13_lv_pmos", 8.0, 1.0, 8)
+    follower = Device("sg13_lv_nmos", 5.0, 0.3, 2)
+    pair = Device("sg13_lv_nmos", 2.0, 1.0, 2)
+    load = Device("sg13_lv_pmos", 1.0, 1.0, 8)
     points = {}
     for name, corner in corners().items():
         nmos = gmid.load("sg13_lv_nmos", name)
@@ -143,7 +144,7 @@ def test_offset_just_past_cap_is_capped_with_the_delay_left():
 
 def test_leg_ratio_follows_the_pair_current_ratio():
     table = gmid.load("sg13_lv_nmos", "tt")
-    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    pair = Device("sg13_lv_nmos", 2.0, 1.0, 2)
     ratio = control.leg_ratio(table, 20e-3, 0.85, vgs=0.2, vds=0.2, vsb=0.2, mos=pair)
     # weak inversion: exp(dV / (n UT)) - 1 with n between 1.1 and 1.6
     low = math.exp(0.85 * 20e-3 / (1.6 * control.thermal_voltage(27))) - 1
@@ -180,11 +181,11 @@ def test_offset_sigma_against_pelgrom():
     avt = control.pelgrom()
     assert avt["sg13_lv_nmos"] == pytest.approx(3.9e-9)
     assert avt["sg13_lv_pmos"] == pytest.approx(2.2e-9)
-    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    pair = Device("sg13_lv_nmos", 2.0, 1.0, 2)
     # hand: sqrt(2) 3.9 mV um / sqrt(4 um2) = 2.758 mV
     assert control.pair_sigma(avt["sg13_lv_nmos"], pair) == pytest.approx(2.758e-3, rel=1e-3)
-    follower = control.Mos("sg13_lv_nmos", 0.6, 5.0, 2)
-    load = control.Mos("sg13_lv_pmos", 2.0, 1.0, 2)
+    follower = Device("sg13_lv_nmos", 5.0, 0.3, 2)
+    load = Device("sg13_lv_pmos", 1.0, 1.0, 2)
     sigma = control.offset_sigma(avt, pair, follower, load, load_gain=0.5, follower_gain=0.8)
     hand = math.sqrt((1.414214 * 3.9 / math.sqrt(3.0)) ** 2
                      + ((1.414214 * 3.9 / 2.0) ** 2 + (1.414214 * 2.2 / math.sqrt(2.0) * 0.5) ** 2) / 0.64)
@@ -192,13 +193,13 @@ def test_offset_sigma_against_pelgrom():
 
 
 def test_garbled_mismatch_inputs_fail(tmp_path, monkeypatch):
-    pair = control.Mos("sg13_lv_nmos", 2.0, 2.0, 2)
+    pair = Device("sg13_lv_nmos", 2.0, 1.0, 2)
     with pytest.raises(control.ControlError, match="follower gain"):
         control.offset_sigma(control.pelgrom(), pair, pair, pair, 0.5, 1.5)
-    with pytest.raises(control.ControlError, match="finger width"):
-        control.Mos("sg13_lv_nmos", 0.4, 2.0, 2)
-    with pytest.raises(control.ControlError, match="10 nm"):
-        control.Mos("sg13_lv_nmos", 0.705, 2.0, 2)
+    with pytest.raises(DeviceError, match="finger width"):
+        Device("sg13_lv_nmos", 2.0, 0.2, 2)
+    with pytest.raises(DeviceError, match="10 nm"):
+        Device("sg13_lv_nmos", 2.0, 0.3525, 2)
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -231,9 +232,8 @@ def test_resistor_values_from_the_kit(tmp_path):
 
 
 def test_reference_current_formula():
-    # n 1.3, 300.15 K, ln 4, 4.5 MOhm: 10.0 nA by hand
-    assert control.reference_current(1.3, 27.0, 4.0, 4.5e6) == pytest.approx(1.3 * 0.025865 * 1.386294 / 4.5e6,
-                                                                             rel=1e-3)
+    # n 1.3, UT 25.865 mV at 300.15 K, ln 4, 4.5 MOhm: 10.36 nA by hand
+    assert control.reference_current(1.3, 27.0, 4.0, 4.5e6) == pytest.approx(10.36e-9, rel=1e-3)
     with pytest.raises(control.ControlError):
         control.reference_current(1.3, 27.0, 1.0, 4.5e6)
 
