@@ -47,8 +47,8 @@ The times below are from one run of `.ci/run` on a clean clone with an empty HOM
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| Virtual environment | 28 s |
-| Device tables, sizing (switch, rectifier, control and their short benches), netlists and layouts | 214 s |
-| Tests (104) | 36 s |
-| signoff run, of which 1087 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) | about 1120 s |
-| Whole run | 1398 s |
+| Virtual environment | 31 s |
+| Device tables, sizing (switch, rectifier, control and their short benches), netlists and layouts | 224 s |
+| Tests (104) | 41 s |
+| signoff run, of which 1091 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) | about 1150 s |
+| Whole run | 1414 s |
