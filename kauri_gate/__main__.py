@@ -118,7 +118,9 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     pmos = load_tables(limits, tables_dir, "sg13_lv_pmos")
     if "switch" not in record:
         raise specmod.SpecError("the control cell is sized after the switch, whose record is missing")
-    switch_w = record["switch"]["w_um"]
+    switch_record = record["switch"]
+    switch_device = Device(switch_record["device"], switch_record["l_um"], switch_record["finger_w_um"],
+                           switch_record["fingers"])
     views = build / "views"
     stored = record.get("control", {}).get("baseline_ns")
     delays = None
@@ -127,7 +129,7 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
         # a rebuild without simulation keeps the legs of the stored baseline
         delays = {name: {edge: value * 1e-9 for edge, value in edges.items()} for name, edges in stored.items()}
         missing = record["control"].get("baseline_missing", [])
-    size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_w, delays=delays)
+    size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays)
     netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
     if simulate:
         # legs from the simulated baseline delays of the first netlist
@@ -142,7 +144,7 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
             print(f"control: no baseline delay at {', '.join(missing)}, the legs are sized from the others")
             slowest = {edge: max(values[edge] for values in delays.values()) for edge in ("rise", "fall")}
             delays.update({name: dict(slowest) for name in missing})
-        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_w, delays=delays)
+        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays)
         netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
     record["control"] = size.record()
     if delays is not None:
@@ -170,8 +172,11 @@ def describe_control(size, stream=sys.stdout):
         f"{inputs['pair'].fingers} fingers, load {inputs['load'].w_um}/{inputs['load'].l_um} um, offset sigma "
         f"{inputs['sigma'] * 1e3:.2f} mV, least headroom at {inputs['headroom_corner']}\n"
         f"second stage: {stage['kind']}, bounds {bound(stage['lower_um'])} to {bound(stage['upper_um'])} um, "
-        f"{stage['w_um']} um with a {stage['sink_units']}-unit sink, buffer "
-        f"{size.devices['buffer_nmos'].w_um} um\n")
+        f"{stage['w_um']} um with a {stage['sink_units']}-unit sink, buffer NMOS "
+        f"{size.devices['buffer_nmos'].w_um} um and PMOS {size.devices['buffer_pmos'].w_um} um\n"
+        f"follower clip: {size.devices['clip'].fingers} fingers of {size.devices['clip'].finger_w_um}/"
+        f"{size.devices['clip'].l_um} um, gap {min(size.units['clip_gap_mv'].values()):.1f} to "
+        f"{max(size.units['clip_gap_mv'].values()):.1f} mV over the corners\n")
     for name, leg in legs.items():
         left = max(leg["uncompensated_ns"].values())
         stream.write(f"{name}: {leg['side']} side, wanted {leg['wanted_mv']:.1f} mV, held {leg['held_mv']:.1f} mV, "

@@ -232,16 +232,15 @@ def _first(test, low, high, steps=60):
     return high
 
 
-def stage_bounds(pull_up_per_um, sink, drain_cap_per_um, gate_cap_per_um, fixed_cap, switch_w_um,
+def stage_bounds(pull_up_per_um, sink, drain_cap_per_um, buffer_cap, fixed_cap,
                  swing, rise_time, fall_time, low_um=0.3, high_um=100.0):
     """Width bounds of the second-stage PMOS with a fixed sink: the rise needs enough pull-up over
-    the sink, the fall needs the sink to discharge the output, whose load grows with the width
-    through the buffer at the geometric mean."""
+    the sink, the fall needs the sink to discharge the output, whose load grows with the width."""
     if min(pull_up_per_um, sink, rise_time, fall_time, swing) <= 0:
         raise ControlError("second-stage bounds need positive currents, swing and times")
 
     def load(width):
-        return fixed_cap + drain_cap_per_um * width + gate_cap_per_um * math.sqrt(width * switch_w_um)
+        return fixed_cap + buffer_cap + drain_cap_per_um * width
 
     def rises(width):
         net = pull_up_per_um * width - sink
@@ -265,10 +264,13 @@ def choose_stage(lower, upper):
     return "fixed", math.sqrt(lower * upper)
 
 
-def buffer_width(stage_w_um, switch_w_um):
-    if stage_w_um <= 0 or switch_w_um <= 0:
-        raise ControlError("buffer width needs positive second-stage and switch widths")
-    return round(math.sqrt(stage_w_um * switch_w_um) / GRID_UM) * GRID_UM
+def buffer_width(switch_gate, swing, drive_per_um, time, low_um=0.3):
+    """Smallest buffer device that moves the switch gate by the swing within the time. A wider
+    buffer only loads the second stage, whose sink sets the falling delay."""
+    if min(switch_gate, swing, drive_per_um, time) <= 0:
+        raise ControlError("buffer width needs a positive gate load, swing, drive and time")
+    width = switch_gate * swing / (drive_per_um * time)
+    return max(low_um, math.ceil(width / GRID_UM - 1e-9) * GRID_UM)
 
 
 # proteresis
@@ -377,12 +379,17 @@ REFERENCE_PMOS = Device("sg13_lv_pmos", 4.0, 1.0, 1)
 STARTUP_INJECT = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 STARTUP_PULLUP = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
+CLIPS = tuple(Device("sg13_lv_nmos", 1.0, 1.0, fingers) for fingers in (5, 10, 20, 40))
+CLIP_GAP_UT = 2.5
+CLIP_SIDE_UM = 8.0
+CLIP_SINK_UNITS = 1
+BUFFER_SHARE = 0.05
 LOGIC_PMOS = Device("sg13_lv_pmos", 0.5, 0.3, 1)
 LOGIC_NMOS = Device("sg13_lv_nmos", 0.5, 0.3, 1)
 SINK_DIODE = Device("sg13_lv_nmos", 2.0, 0.3, 1)
 STAGE_SENSE = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 STAGE_FINGER_UM = 0.3
-STAGE_L_UM = 0.3
+STAGE_L_UM = 0.13
 BUFFER_L_UM = 0.13
 FOLLOWERS = (Device("sg13_lv_nmos", 5.0, 0.3, 2), Device("sg13_lv_nmos", 5.0, 1.0, 1),
              Device("sg13_lv_nmos", 5.0, 1.0, 2))
@@ -397,7 +404,7 @@ KICK_SIDE_UM = 2.5
 CLAMP_V = 1.32
 UNIT_CURRENT = 10e-9
 CORE_CURRENT = 20e-9
-LOGIC_GATES = 5
+LOGIC_GATES = 7
 
 
 def follower_gain(table, vload, current, follower):
@@ -446,13 +453,37 @@ def input_stage(corners, nmos, pmos, avt, follower_current, tail_current, budget
     raise ControlError("no follower, pair and load meet the offset budget with headroom: " + "; ".join(tried[-3:]))
 
 
-def steered_gate(nmos_ss, vdd, pair, tail_current):
+def steered_gate(nmos_ss, clip_v, pair, tail_current):
     """Gate capacitance of the vrep-side pair device with vrep held far above vload: the follower
-    output sits near vload and the device carries the whole tail in strong inversion."""
-    rep = vdd - 0.02
-    tail = source_level(nmos_ss, rep, rep, tail_current, pair)
-    return nmos_ss.lookup("cgg", vgs=rep - tail, vds=0.05, vsb=tail, l=pair.l_um * 1e-6,
+    output sits at its clip node and the device carries the whole tail with its drain near the tail."""
+    tail = source_level(nmos_ss, clip_v, clip_v, tail_current, pair)
+    return nmos_ss.lookup("cgg", vgs=clip_v - tail, vds=0.05, vsb=tail, l=pair.l_um * 1e-6,
                           finger_w=pair.finger_w_um * 1e-6, fingers=pair.fingers)
+
+
+def clip_levels(table, corner, follower, clip, current):
+    """Clip node and follower output of a follower whose drain is the clip device's source."""
+    clip_v = source_level(table, corner.vdd, corner.vdd, current, clip)
+    return clip_v, source_level(table, corner.vdd, clip_v, current, follower)
+
+
+def size_clip(tables, corners, follower, currents, options, gap_ut=None):
+    """Fewest clip fingers that keep the follower's drain-source voltage above the gap at every
+    corner. currents: corner name to follower current."""
+    gap_ut = CLIP_GAP_UT if gap_ut is None else gap_ut
+    if not options:
+        raise ControlError("no clip device to choose from")
+    gaps = {}
+    for clip in options:
+        gaps = {}
+        for corner in corners:
+            clip_v, output_v = clip_levels(tables[corner.name], corner, follower, clip, currents[corner.name])
+            gaps[corner.name] = (clip_v - output_v, clip_v)
+        if all(gaps[corner.name][0] >= gap_ut * thermal_voltage(corner.temp) for corner in corners):
+            return clip, gaps
+    worst = min(gaps, key=lambda name: gaps[name][0])
+    raise ControlError(f"no clip device keeps {gap_ut:g} UT across the follower, {gaps[worst][0] * 1e3:.1f} mV "
+                       f"at {worst} with the largest")
 
 
 def follower_sink_units(gate, fall_slope, unit_current_ss):
@@ -501,28 +532,28 @@ class ControlSize:
                     "rhigh_um": self.reference.rhigh_um}
         return {"devices": {name: mos.record() for name, mos in self.devices.items()},
                 "resistor": resistor, "filter": self.filter,
-                "class_ab": self.second_stage["kind"] == "class_ab", "kick_side_um": KICK_SIDE_UM}
+                "class_ab": self.second_stage["kind"] == "class_ab", "kick_side_um": KICK_SIDE_UM,
+                "clip_side_um": CLIP_SIDE_UM}
 
 
-def second_stage(nmos, pmos, corners, levels, fixed_sink, buffer_gate_per_um, switch_w_um, limits):
-    """Second-stage PMOS width bounds at ss_cold and fs with a fixed sink."""
+def second_stage(pmos, corners, lows, fixed_sink, buffer_cap, limits):
+    """Second-stage PMOS width bounds at ss_cold and fs with a fixed sink. lows holds the first
+    stage's low level at each corner."""
     lowers, uppers = [], []
     for corner in corners:
-        level = levels[corner.name]
-        vsg = corner.vdd - (level.tail_v + 0.03)
+        vsg = corner.vdd - lows[corner.name]
         per_um = pmos[corner.name].lookup("id", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
                                           finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
         drain = pmos[corner.name].lookup("cgd", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
                                          finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
-        lower, upper = stage_bounds(per_um, fixed_sink[corner.name], drain, buffer_gate_per_um[corner.name],
-                                    WIRING_F, switch_w_um, corner.vdd / 2, limits["rise"] / 2,
-                                    limits["fall"] / 2)
+        lower, upper = stage_bounds(per_um, fixed_sink[corner.name], drain, buffer_cap[corner.name],
+                                    WIRING_F, corner.vdd / 2, limits["rise"] / 2, limits["fall"] / 2)
         lowers.append(lower)
         uppers.append(upper)
     lower = None if None in lowers else max(lowers)
     upper = None if None in uppers else min(uppers)
     kind, width = choose_stage(lower, upper)
-    # the smallest width that meets the rise, because a wider stage loads the first stage and the buffer
+    # the smallest width that meets the rise, because a wider stage loads the first stage
     width = lower if lower is not None else STAGE_FINGER_UM * 2
     fingers = max(2, math.ceil(width / STAGE_FINGER_UM - 1e-9))
     return {"kind": kind, "lower_um": lower, "upper_um": upper, "fingers": fingers,
@@ -549,7 +580,7 @@ def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     return legs
 
 
-def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
+def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
     corners = spec.limits.corners
     by_name = {corner.name: corner for corner in corners}
     limits = {"rise": spec.limits.row("delay_rise").max * 1e-9, "fall": spec.limits.row("delay_fall").max * 1e-9}
@@ -562,27 +593,44 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
     core_fingers = round(CORE_CURRENT / UNIT_CURRENT)
     tail_units = max(1, round(spec["bias.tail"] / UNIT_CURRENT))
 
+    # input stage, then the follower sink from the pair gate with the follower at its clip level
     inputs = input_stage(corners, nmos, pmos, avt, 5 * UNIT_CURRENT, spec["bias.tail"])
-    gate = steered_gate(nmos["ss_cold"], by_name["ss_cold"].vdd, inputs["pair"], tail_units * unit_at["ss_cold"])
+    clip, gaps = size_clip(nmos, corners, inputs["follower"], {name: 5 * unit for name, unit in unit_at.items()},
+                           CLIPS)
+    gate = steered_gate(nmos["ss_cold"], gaps["ss_cold"][1], inputs["pair"], tail_units * unit_at["ss_cold"])
     follower_units, needed = follower_sink_units(gate, slopes["fall"], unit_at["ss_cold"])
     inputs = input_stage(corners, nmos, pmos, avt, follower_units * UNIT_CURRENT, spec["bias.tail"])
+    clip, gaps = size_clip(nmos, corners, inputs["follower"],
+                           {name: follower_units * unit for name, unit in unit_at.items()}, CLIPS)
 
-    levels = {name: headroom(nmos[name], pmos[name], by_name[name], inputs["follower"], inputs["pair"],
-                             inputs["load"], follower_units * unit_at[name], tail_units * unit_at[name])
-              for name in ("ss_cold", "fs")}
-    buffer_gate = {}
+    # first-stage low level: the vrep-side pair device carries the tail with its gate at the clip
+    lows = {}
+    for name in ("ss_cold", "fs"):
+        clip_v = gaps[name][1]
+        lows[name] = source_level(nmos[name], clip_v, 0.0, tail_units * unit_at[name], inputs["pair"]) + 0.03
+
+    # buffer: each device moves the switch gate by half the supply in a small share of the rising limit
+    buffer_um = {}
+    for device, table, corner in (("buffer_nmos", nmos, "ss_cold"), ("buffer_pmos", pmos, "fs")):
+        vdd = by_name[corner].vdd
+        gate_load = switch.nearest(pmos[corner], "cgg", vgs=vdd / 2, vds=vdd / 2)
+        drive = table[corner].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
+        buffer_um[device] = buffer_width(gate_load, vdd / 2, drive / 1.0, BUFFER_SHARE * limits["rise"])
+    buffer_cap = {}
     for name in ("ss_cold", "fs"):
         vdd = by_name[name].vdd
-        buffer_gate[name] = sum(table[name].lookup("cgg", vgs=vdd / 2, vds=vdd / 2, l=BUFFER_L_UM * 1e-6,
-                                                   finger_w=1e-6) for table in (nmos, pmos)) / 1.0
+        buffer_cap[name] = sum(table[name].lookup("cgg", vgs=vdd / 2, vds=vdd / 2, l=BUFFER_L_UM * 1e-6,
+                                                  finger_w=1e-6) * buffer_um[device]
+                               for table, device in ((nmos, "buffer_nmos"), (pmos, "buffer_pmos")))
+
     stage_corners = [by_name["ss_cold"], by_name["fs"]]
     for sink_units in range(1, MAX_SINK_UNITS + 1):
         fixed = {name: sink_units * unit_at[name] for name in ("ss_cold", "fs")}
-        stage = second_stage(nmos, pmos, stage_corners, levels, fixed, buffer_gate, switch_w_um, limits)
+        stage = second_stage(pmos, stage_corners, lows, fixed, buffer_cap, limits)
         if stage["kind"] == "fixed":
             break
     stage["sink_units"] = sink_units
-    buffer_um = buffer_width(stage["w_um"], switch_w_um)
+    stage["low_v"] = lows
 
     load = inputs["load"]
     devices = {
@@ -594,8 +642,9 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
         "follower_sink": BIAS_UNIT.times(follower_units), "fixed_sink": BIAS_UNIT.times(sink_units),
         "stage": Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, stage["fingers"]),
         "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": SINK_DIODE.times(SINK_RATIO),
-        "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, buffer_um, 1),
-        "buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, buffer_um, 1),
+        "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, buffer_um["buffer_pmos"], 1),
+        "buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, buffer_um["buffer_nmos"], 1),
+        "clip": clip, "clip_sink": BIAS_UNIT,
         "leg_switch": LEG_SWITCH, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
 
@@ -618,10 +667,11 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
     branches = {}
     for corner in corners:
         unit = unit_at[corner.name]
-        common = (3 * core_fingers + 2 * follower_units + tail_units) * unit
+        common = (3 * core_fingers + 2 * follower_units + tail_units + CLIP_SINK_UNITS) * unit
         open_state = common + (sense_ratio * tail_units * unit if stage["kind"] == "class_ab" else 0.0)
         closed_state = common + sink_units * unit
-        branches[corner.name] = {"reference": 3 * core_fingers * unit, "followers": 2 * follower_units * unit,
+        branches[corner.name] = {"reference": 3 * core_fingers * unit,
+                                 "followers": (2 * follower_units + CLIP_SINK_UNITS) * unit,
                                  "tail": tail_units * unit, "second_stage": max(open_state, closed_state) - common}
     off_devices = [devices[name] for name in ("buffer_pmos", "buffer_nmos", "stage")] + \
         [LOGIC_PMOS, LOGIC_NMOS] * LOGIC_GATES
@@ -630,7 +680,8 @@ def size_control(spec, nmos, pmos, resistor_runs, switch_w_um, delays=None):
     power, worst = power_sum({name: {corner: branches[corner][name] for corner in branches} for name in names},
                              leak, {corner.name: corner.vdd for corner in corners})
 
-    units = {"tail": tail_units, "follower": follower_units, "fixed_sink": sink_units,
+    units = {"tail": tail_units, "follower": follower_units, "fixed_sink": sink_units, "clip_sink": CLIP_SINK_UNITS,
+             "clip_gap_mv": {name: gap * 1e3 for name, (gap, _) in gaps.items()},
              "follower_needed_na": needed * 1e9, "pair_gate_ff": gate * 1e15}
     return ControlSize(reference=reference, inputs=inputs, devices=devices, units=units, second_stage=stage,
                        filter=filter_, legs=legs, power=power, power_corner=worst, branches=branches,
@@ -643,26 +694,25 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     """Edge delays of the baseline comparator from a charge model of its three nodes."""
     name = corner.name
     vdd = corner.vdd
-    unit = size.reference.at(name)
+    unit = size.reference.at(name) * UNIT_CURRENT / CORE_CURRENT
     tail = size.units["tail"] * unit
     sink = size.units["fixed_sink"] * unit
     inputs, devices = size.inputs, size.devices
     level = headroom(nmos[name], pmos[name], corner, inputs["follower"], inputs["pair"], inputs["load"],
                      size.units["follower"] * unit, tail)
-    stage, load, buffer = devices["stage"], inputs["load"], devices["buffer_nmos"]
+    stage, load = devices["stage"], inputs["load"]
 
     def cap(table, mos, vgs, vds, quantity):
         return mos.nearest(table, quantity, vgs=vgs, vds=vds)
 
     diode_vsg = vdd - level.drain_v
-    legs = (devices["early_on"], devices["early_off"])
-    # the second stage's drain capacitance counts ten times, a rough Miller gain at its threshold
-    first = (cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgg")
-             + 10 * cap(pmos[name], stage, vdd - level.drain_v, vdd / 2, "cgd")
-             + cap(pmos[name], load, diode_vsg, diode_vsg, "cgd") + cap(pmos[name], legs[1], diode_vsg, diode_vsg, "cgd")
-             + WIRING_F)
-    out = (cap(nmos[name], buffer, vdd / 2, vdd / 2, "cgg") + cap(pmos[name], devices["buffer_pmos"], vdd / 2,
-                                                                   vdd / 2, "cgg")
+    # the second stage's drain capacitance counts ten times, a rough Miller gain at its threshold;
+    # a disabled early-off leg leaves the first-stage output through its drain switch
+    first = (cap(pmos[name], stage, diode_vsg, vdd / 2, "cgg")
+             + 10 * cap(pmos[name], stage, diode_vsg, vdd / 2, "cgd")
+             + cap(pmos[name], load, diode_vsg, diode_vsg, "cgd") + WIRING_F)
+    out = (cap(nmos[name], devices["buffer_nmos"], vdd / 2, vdd / 2, "cgg")
+           + cap(pmos[name], devices["buffer_pmos"], vdd / 2, vdd / 2, "cgg")
            + cap(pmos[name], stage, 0.0, vdd / 2, "cgd") + WIRING_F)
     switch_gate = cap(pmos[name], switch, vdd / 2, vdd / 2, "cgg")
     gain = inputs["follower_gain"]
@@ -673,16 +723,18 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
                                                                              tail)[0])
     # three n UT of differential steer the pair, n UT being ID over gm
     steer = 3 * (tail / 2) / gm_pair / gain
-    low = level.tail_v + 0.03
+    clip_v, _ = clip_levels(nmos[name], corner, inputs["follower"], devices["clip"], size.units["follower"] * unit)
+    low = source_level(nmos[name], clip_v, 0.0, tail, inputs["pair"]) + 0.03
     pull_up = pmos[name].lookup("id", vgs=vdd - low, vds=vdd / 2, l=STAGE_L_UM * 1e-6,
                                 finger_w=STAGE_FINGER_UM * 1e-6, fingers=stage.fingers)
-    drive = nmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6) * buffer.w_um
-    buffer_time = switch_gate * vdd / 2 / drive
+    drive_n = nmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
+    drive_p = pmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
     rise = (steer / slopes["rise"] + first * (vdd - level.drain_v) / tail
-            + out * vdd / 2 / max(pull_up - sink, 1e-12) + buffer_time)
+            + out * vdd / 2 / max(pull_up - sink, 1e-12)
+            + switch_gate * vdd / 2 / (drive_n * devices["buffer_nmos"].w_um))
     swing = level.drain_v - low
     fall = (steer / slopes["fall"] + math.sqrt(2 * first * swing / (gm_pair * gain * slopes["fall"]))
-            + out * vdd / 2 / sink + buffer_time)
+            + out * vdd / 2 / sink + switch_gate * vdd / 2 / (drive_p * devices["buffer_pmos"].w_um))
     return {"rise": rise, "fall": fall}
 
 

@@ -91,29 +91,78 @@ def test_power_missing_or_negative_branch_fails():
 # second stage and buffer
 
 def test_stage_bounds_that_overlap_give_the_geometric_mean():
-    lower, upper = control.stage_bounds(100e-9, 30e-9, 1e-15, 2e-15, 2e-15, 12.0, 0.35, 80e-9, 200e-9)
-    assert lower is not None and upper is not None and lower < upper
+    # the fall allows (2 + 8 + 1 w) fF x 0.35 V / 30 nA up to 200 ns, so w up to 7.14 um
+    lower, upper = control.stage_bounds(100e-9, 30e-9, 1e-15, 8e-15, 2e-15, 0.35, 80e-9, 200e-9)
+    assert lower is not None and upper == pytest.approx(7.14, rel=0.01)
+    assert lower < upper
     kind, width = control.choose_stage(lower, upper)
     assert kind == "fixed"
     assert width == pytest.approx(math.sqrt(lower * upper))
 
 
 def test_stage_bounds_that_do_not_overlap_switch_to_class_ab():
-    # a weak pull-up and a weak sink, as at ss_cold with a fixed 23 nA sink
-    lower, upper = control.stage_bounds(20e-9, 23e-9, 1.5e-15, 2e-15, 4e-15, 12.0, 0.35, 70e-9, 180e-9)
-    assert upper is None or lower is None or lower > upper
+    # a weak pull-up and a weak sink, as at ss_cold with a fixed 23 nA sink: the rise needs 5.84 um
+    # by hand and the fall allows 1.22 um
+    lower, upper = control.stage_bounds(20e-9, 23e-9, 1.5e-15, 6e-15, 4e-15, 0.35, 70e-9, 180e-9)
+    assert lower == pytest.approx(5.84, rel=0.01)
+    assert upper == pytest.approx(1.22, rel=0.01)
     assert control.choose_stage(lower, upper) == ("class_ab", None)
 
 
 def test_stage_bounds_refuse_a_zero_sink():
     with pytest.raises(control.ControlError):
-        control.stage_bounds(100e-9, 0.0, 1e-15, 2e-15, 2e-15, 12.0, 0.35, 80e-9, 200e-9)
+        control.stage_bounds(100e-9, 0.0, 1e-15, 8e-15, 2e-15, 0.35, 80e-9, 200e-9)
 
 
-def test_buffer_width_is_the_geometric_mean():
-    assert control.buffer_width(0.6, 12.0) == pytest.approx(2.68, abs=0.005)
+def test_buffer_width_by_hand():
+    # 70 fF moved by 0.35 V at 20 uA/um within 4 ns needs 0.306 um, rounded up to the grid
+    assert control.buffer_width(70e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.31)
+    # twice the load needs twice the width, a small load the smallest finger
+    assert control.buffer_width(140e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.62)
+    assert control.buffer_width(10e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.3)
     with pytest.raises(control.ControlError):
-        control.buffer_width(0.0, 12.0)
+        control.buffer_width(0.0, 0.35, 20e-6, 4e-9)
+    with pytest.raises(control.ControlError):
+        control.buffer_width(70e-15, 0.35, 20e-6, -4e-9)
+
+
+# follower clip
+
+def test_clip_levels_sit_above_the_follower_output():
+    table = corners()
+    follower = Device("sg13_lv_nmos", 5.0, 1.0, 1)
+    for name in ("tt", "ss_cold", "ff_hot"):
+        nmos = gmid.load("sg13_lv_nmos", name)
+        clip_v, output_v = control.clip_levels(nmos, table[name], follower, control.CLIPS[1], 30e-9)
+        assert output_v < clip_v < table[name].vdd
+
+
+def test_clip_fewest_fingers_just_past_the_gap():
+    table = corners()
+    chosen = [table["tt"], table["ss_cold"]]
+    nmos = {name: gmid.load("sg13_lv_nmos", name) for name in ("tt", "ss_cold")}
+    follower = Device("sg13_lv_nmos", 5.0, 1.0, 1)
+    currents = {"tt": 30e-9, "ss_cold": 22e-9}
+    clip, gaps = control.size_clip(nmos, chosen, follower, currents, control.CLIPS)
+    gap_ut = {name: gaps[name][0] / control.thermal_voltage(table[name].temp) for name in gaps}
+    least = min(gap_ut.values())
+    assert least >= control.CLIP_GAP_UT
+    # a gap just past what the chosen clip gives is refused by it and met by a wider one or by none
+    index = control.CLIPS.index(clip)
+    with pytest.raises(control.ControlError, match="no clip device"):
+        control.size_clip(nmos, chosen, follower, currents, control.CLIPS[:index + 1], gap_ut=least + 0.01)
+    # the corners in both orders give the same choice
+    again, _ = control.size_clip(nmos, list(reversed(chosen)), follower, currents, control.CLIPS)
+    assert again == clip
+
+
+def test_clip_needs_options_and_currents():
+    nmos = {"tt": gmid.load("sg13_lv_nmos", "tt")}
+    follower = Device("sg13_lv_nmos", 5.0, 1.0, 1)
+    with pytest.raises(control.ControlError, match="no clip device"):
+        control.size_clip(nmos, [corners()["tt"]], follower, {"tt": 30e-9}, ())
+    with pytest.raises(KeyError):
+        control.size_clip(nmos, [corners()["tt"]], follower, {}, control.CLIPS)
 
 
 # proteresis
@@ -252,7 +301,8 @@ def test_reference_current_against_simulation(tmp_path):
     assert 1.2 < reference.slope["tt"] < 1.4
     spec = load_spec(ROOT / "specs" / "sg13g2_0v7.toml")
     pmos = {name: gmid.load("sg13_lv_pmos", name) for name in table}
-    size = control.size_control(spec, nmos, pmos, tmp_path / "resistors", 12.0)
+    switch = Device("sg13_lv_pmos", 0.5, 4.0, 3)
+    size = control.size_control(spec, nmos, pmos, tmp_path / "resistors", switch)
     assert size.reference.rppd_um == reference.rppd_um
     text = netlist.render("control", spec="tests", **size.netlist_context())
     path = tmp_path / "reference.spice"
