@@ -378,6 +378,7 @@ REFERENCE_RATIO = 4
 REFERENCE_PMOS = Device("sg13_lv_pmos", 4.0, 1.0, 1)
 STARTUP_INJECT = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 STARTUP_PULLUP = Device("sg13_lv_pmos", 5.0, 0.3, 1)
+STARTUP_BIAS = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
 CLIPS = tuple(Device("sg13_lv_nmos", 1.0, 1.0, fingers) for fingers in (5, 10, 20, 40))
 CLIP_GAP_UT = 2.5
@@ -389,7 +390,7 @@ LOGIC_NMOS = Device("sg13_lv_nmos", 0.5, 0.3, 1)
 SINK_DIODE = Device("sg13_lv_nmos", 2.0, 0.3, 1)
 STAGE_SENSE = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 STAGE_FINGER_UM = 0.3
-STAGE_L_UM = 0.13
+STAGE_L_UM = 0.2
 BUFFER_L_UM = 0.13
 FOLLOWERS = (Device("sg13_lv_nmos", 5.0, 0.3, 2), Device("sg13_lv_nmos", 5.0, 1.0, 1),
              Device("sg13_lv_nmos", 5.0, 1.0, 2))
@@ -635,7 +636,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
     load = inputs["load"]
     devices = {
         "unit": UNIT, "multiplied": UNIT.times(REFERENCE_RATIO), "reference_pmos": REFERENCE_PMOS,
-        "startup_inject": STARTUP_INJECT, "startup_pullup": STARTUP_PULLUP,
+        "startup_inject": STARTUP_INJECT, "startup_pullup": STARTUP_PULLUP, "startup_bias": STARTUP_BIAS,
         "follower": inputs["follower"], "pair": inputs["pair"], "load": load,
         "bias_unit": BIAS_UNIT, "bias_diode": BIAS_UNIT.times(core_fingers),
         "tail_sink": BIAS_UNIT.times(tail_units),
