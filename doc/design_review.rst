@@ -180,3 +180,67 @@ The changed plan of the control cell (the reference core at 20 nA with a separat
      - medium
      - Follower fingers and areas derived from the offset budget, and a netlist with a single-finger input device refused.
      - The tool refuses a pair device of fewer than two fingers. With two-finger followers no listed follower, pair and load met both the offset budget and the headroom rule at ff_hot, so the follower rule is open.
+
+Review of the changed comparator
+--------------------------------
+
+The change to the comparator (follower clip nodes, gate-switched legs, a second stage at minimum
+length, a buffer sized for the switch gate and new branch currents) was written up as a change to
+the plan and given with the specification to a fresh reviewer, together with a scratch netlist of
+that change: tail 80 nA, followers 20 nA, clip diodes of 20 fingers, a two-unit second-stage sink,
+a 0.6/0.13 um second stage and a 0.5/0.3 um buffer. The reviewer ran the plan's benches and decks
+of its own on that netlist in ngspice in a scratch folder on 2026-12-23 and found the eight cases
+below. Its figures come from those runs unless marked as arithmetic. The tool's own sizing differs
+from that netlist (tail 60 nA, followers 30 nA, clip diodes of 10 and 13 fingers, a two-unit sink,
+a 1.2/0.2 um second stage and a 0.3/0.13 um buffer), and the state column says what was run on the
+tool's netlist afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - C1
+     - At ss_cold nbias is 0.147 V against 0.265 V settled at the end of the 5 us supply ramp, because about 51 um2 of sink gate hangs on it and is charged by one bias branch. The second-stage output sits mid-rail and the switch is closed in the first low hold (gating decision 0).
+     - high
+     - Less capacitance on nbias, or a start-up path that also lifts nbias.
+     - A start-up NMOS from vload to nbias gated by the kick node was added. The gating bench decides correctly at all five corners on the tool's netlist without mismatch (runs of 2026-12-23). The yield with mismatch is the sign-off row.
+   * - C2
+     - The falling delay is 203 ns at ss_cold. The 20 nA follower sinks slew the vrep follower output at 0.43 mV/ns, and the two-unit sink pulls the second-stage output slowly through its last 0.3 V. Doubling the follower sinks gives 186.5 ns but 274.8 nW at ff_hot.
+     - high
+     - A class AB second-stage sink, and a follower sink boosted only while vrep falls.
+     - Open. The tool's netlist keeps 30 nA followers by the sink rule and reads 231 ns at ss_cold. A class AB sink from the diode side was tried (attempt 12 in the control cell's Unmet rows) and did not help the rise.
+   * - C3
+     - The 0.3/0.13 um PMOS pass switches of the leg gates have only about 0.36 V of VSG at the diode level at ss_cold. The enabled leg's gate is still 65 mV above the diode node 0.95 us after enabling, so the leg carries about a tenth of its current (arithmetic) and the trip bench's off error at ss_cold is -100 mV.
+     - high
+     - Switch the legs at their sources with the full supply as drive and leave their gates on the diode node, if the rising delay allows it.
+     - The pass switches are now transmission gates of 1/0.13 um PMOS and NMOS. On the tool's netlist the trip bench at ss_cold read a falling delay of 135 ns and an off error of -81 mV, against 227 ns and -100 mV with the 0.3 um PMOS pass switch (runs of 2026-12-23, before the tail was raised to 60 nA). The source switching was not taken, because with the gates on the diode node the rise doubled (attempt 9 in the control cell's Unmet rows).
+   * - C4
+     - 231.0 nW at ff_hot with the switch closed leaves about 27 nA at 0.7 V for the supply-good detector and the leg arming, and the 60 nA reference takes about 29 % of the total.
+     - medium
+     - A 2 x 10 nA core with a 10 nA bias diode, and no static clip sink.
+     - Open, with review case C4 of the cell as built. The tool's netlist reads 231.4 nW at ff_hot.
+   * - C5
+     - When a leg is enabled, its gate (up to about 190 fF, arithmetic) is dumped from vload onto the diode node, which jumps by 83 to 124 mV. At ff_hot, with vrep resting 70 mV below vload, the switch closes again 166 ns after opening and stays closed for 106 ns.
+     - medium
+     - Source switching as in C3, or a disabled leg's gate held at a replica of the diode level.
+     - Open, listed in the pending list. The hold bench, which would catch it, is not built.
+   * - C6
+     - With vrep resting at the static trip and the legs disarmed, the second-stage output stays mid-rail over a few millivolts of input and the small buffer conducts from rail to rail: up to 858 nW at ff_hot and 229 nW at tt.
+     - medium
+     - A Schmitt buffer or a little positive feedback around the second stage.
+     - Open, listed in the pending list. No bench of the plan rests vrep at the trip point with the legs disarmed.
+   * - C7
+     - Both legs are 11 fingers, and the static trips with one leg forced on reach +61 to +74 mV for the early-off leg, over the 60 mV cap. A disabled leg and its pass switches leak about 3.3 nA into the diode node at ff_hot, most of the -2.7 mV systematic offset there.
+     - medium
+     - Size the two legs apart from their own baseline delays and check the capped offsets on the trip bench.
+     - Open, listed in the pending list. Both legs are held at the cap, 48.6 mV, so the tool builds equal legs.
+   * - C8
+     - The clip nodes leave the followers 60 to 106 mV of drain-source voltage, under the 4 UT that the plan asks of the pair. The offset with 40 mismatch samples was 13.7 mV at 3 sigma against 15 mV. The scratch netlist named two instances XC2 in one subcircuit.
+     - low
+     - Restore the plan's follower and mirror areas, and rename the instance.
+     - The tool's rule leaves the followers 2.5 UT. The clip diodes are XD1 and XD2 in the tool's template. The vrep clip diode is widened for its sink current, which removed 1.0 mV of systematic offset, and 40 samples then read 13.75 mV at 3 sigma (signoff sim on 2026-12-23). The follower and mirror areas are unchanged.

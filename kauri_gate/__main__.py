@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import json
 import sys
 from pathlib import Path
@@ -13,7 +14,8 @@ from .device import Device, DeviceError
 CELLS = ("switch", "rectifier", "control")
 CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["offset_mv"],
                    "delay": ["rise_ns", "fall_ns"],
-                   "trip": ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"]}
+                   "trip": ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"],
+                   "gating": ["decision_ok", "gate_high_min_v", "gate_low_max_v"]}
 
 
 def load_tables(limits, directory, device):
@@ -129,7 +131,14 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
         # a rebuild without simulation keeps the legs of the stored baseline
         delays = {name: {edge: value * 1e-9 for edge, value in edges.items()} for name, edges in stored.items()}
         missing = record["control"].get("baseline_missing", [])
-    size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays)
+    choice = None
+    stored_stage = record.get("control", {}).get("second_stage", {})
+    if not simulate and stored_stage.get("chosen_by") == "simulation":
+        choice = (stored_stage["sink_units"], stored_stage["fingers"])
+    if simulate:
+        choice = choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record)
+    size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
+                                stage_choice=choice)
     netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
     if simulate:
         # legs from the simulated baseline delays of the first netlist
@@ -144,14 +153,72 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
             print(f"control: no baseline delay at {', '.join(missing)}, the legs are sized from the others")
             slowest = {edge: max(values[edge] for values in delays.values()) for edge in ("rise", "fall")}
             delays.update({name: dict(slowest) for name in missing})
-        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays)
+        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
+                                    stage_choice=choice)
         netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
+    candidates = record.get("control", {}).get("stage_candidates")
     record["control"] = size.record()
+    if candidates is not None:
+        record["control"]["stage_candidates"] = candidates
     if delays is not None:
         record["control"]["baseline_ns"] = {name: {edge: value * 1e9 for edge, value in edges.items()}
                                             for name, edges in delays.items()}
         record["control"]["baseline_missing"] = missing
     return size, nmos, pmos, delays
+
+
+def candidate_delay(views, corner, build, tag):
+    netlists = [views / "control.spice", views / "switch.spice"]
+    try:
+        figures = bench.run("benches/delay.sp", netlists, corner, build / "runs" / "stage" / tag / corner.name,
+                            CONTROL_FIGURES["delay"])
+    except kit.SimulationError:
+        return None
+    return {"rise": figures["rise_ns"] * 1e-9, "fall": figures["fall_ns"] * 1e-9}
+
+
+def choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record):
+    """Second-stage sink and width from delay runs of candidates around the bound rule's choice,
+    at the corners the rule sizes for."""
+    limits = spec.limits
+    # the rule's own choice may be over the power bound, while a smaller candidate is not
+    rule = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device,
+                                power_limit=math.inf)
+    stage = rule.second_stage
+    names = ("ss_cold", "fs")
+    sized, tasks = {}, []
+    for candidate in control.stage_candidates(stage["rule_sink_units"], stage["rule_fingers"]):
+        try:
+            size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device,
+                                        stage_choice=candidate)
+        except control.ControlError as error:
+            print(f"control: second-stage candidate {candidate} refused: {error}")
+            continue
+        tag = f"sink{candidate[0]}_fingers{candidate[1]}"
+        folder = build / "stage" / tag
+        netlist.write("control", folder, spec=spec.path.as_posix(), **size.netlist_context())
+        (folder / "switch.spice").write_text((views / "switch.spice").read_text())
+        sized[candidate] = size
+        tasks += [(candidate_delay, folder, limits.corner(name), build, tag) for name in names]
+    if not sized:
+        raise control.ControlError("every second-stage candidate was refused")
+    results = run_many(jobs, tasks)
+    found = {candidate: {} for candidate in sized}
+    for task, result in zip(tasks, results):
+        candidate = tuple(int(part) for part in re.findall(r"\d+", task[4]))
+        found[candidate][task[2].name] = result
+    row_limits = {"rise": limits.row("delay_rise").max * 1e-9, "fall": limits.row("delay_fall").max * 1e-9}
+    choice, scores = control.choose_stage_by_delay(found, row_limits)
+    record.setdefault("control", {})["stage_candidates"] = [
+        {"sink_units": candidate[0], "fingers": candidate[1], "score": scores.get(candidate),
+         "delays_ns": {name: (None if value is None else {edge: seconds * 1e9 for edge, seconds in value.items()})
+                       for name, value in found[candidate].items()}}
+        for candidate in found]
+    for candidate in found:
+        shown = "none" if candidate not in scores else f"{scores[candidate]:.2f}"
+        print(f"control: second stage {candidate[1]} fingers with a {candidate[0]}-unit sink, worst delay over "
+              f"its limit {shown}")
+    return choice
 
 
 def bound(value):
@@ -203,6 +270,9 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
     tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip")
              for corner in limits.corners]
     tasks.append((control_bench, "offset", views, typical, build))
+    gating_row = limits.row("gating_yield")
+    gating_corners = [limits.corner(name) for name in gating_row.corners]
+    tasks += [(control_bench, "gating", views, corner, build) for corner in gating_corners]
     results = run_many(jobs, tasks)
     found = {(task[1], task[3].name): figures for task, figures in zip(tasks, results)}
 
@@ -216,6 +286,10 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
                      power_row))
     rows.append(("offset.offset_mv", "tt", 0.0, figure("offset", "tt", "offset_mv"),
                  limits.row("offset").max))
+    # one run without mismatch, so a correct decision is 1
+    for corner in gating_corners:
+        rows.append(("gating.decision_ok", corner.name, 1.0, figure("gating", corner.name, "decision_ok"),
+                     gating_row.min))
     for corner in limits.corners:
         name = corner.name
         estimate = control.estimate_delays(size, nmos, pmos, corner, slopes, switch)

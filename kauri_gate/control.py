@@ -380,6 +380,8 @@ STARTUP_INJECT = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 STARTUP_PULLUP = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 STARTUP_BIAS = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
+LEG_PASS_PMOS = Device("sg13_lv_pmos", 0.13, 1.0, 1)
+LEG_PASS_NMOS = Device("sg13_lv_nmos", 0.13, 1.0, 1)
 CLIPS = tuple(Device("sg13_lv_nmos", 1.0, 1.0, fingers) for fingers in (5, 10, 20, 40))
 CLIP_GAP_UT = 2.5
 CLIP_SIDE_UM = 8.0
@@ -561,6 +563,29 @@ def second_stage(pmos, corners, lows, fixed_sink, buffer_cap, limits):
             "w_um": round(fingers * STAGE_FINGER_UM, 4)}
 
 
+def stage_candidates(rule_sink_units, rule_fingers):
+    """Second-stage sinks and widths around the bound rule's choice, for simulation."""
+    if rule_sink_units < 1 or rule_fingers < 2:
+        raise ControlError(f"bound rule gave {rule_sink_units} sink units and {rule_fingers} fingers")
+    sinks = sorted({max(1, rule_sink_units - 1), rule_sink_units})
+    fingers = sorted({max(2, round(rule_fingers * share)) for share in (0.25, 0.5, 1.0)})
+    return [(sink, count) for sink in sinks for count in fingers]
+
+
+def choose_stage_by_delay(results, limits):
+    """results: (sink units, fingers) to {corner: {"rise": s, "fall": s}} or None where the bench
+    printed nothing. Picks the smallest worst delay as a share of its limit, then the smaller sink."""
+    scores = {}
+    for candidate, corners in results.items():
+        if not corners or any(value is None for value in corners.values()):
+            continue
+        scores[candidate] = max(max(edges["rise"] / limits["rise"], edges["fall"] / limits["fall"])
+                                for edges in corners.values())
+    if not scores:
+        raise ControlError("no second-stage candidate gave both delays at every corner tried")
+    return min(scores, key=lambda candidate: (scores[candidate], candidate[0], candidate[1])), scores
+
+
 def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     """Early-on and early-off extensions from the baseline delays, capped at the worst corner."""
     sides = leg_sides(output_high_above=True, inversions=1, switch_closes_low=True)
@@ -581,7 +606,7 @@ def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     return legs
 
 
-def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
+def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None, power_limit=POWER_SIZING_MAX):
     corners = spec.limits.corners
     by_name = {corner.name: corner for corner in corners}
     limits = {"rise": spec.limits.row("delay_rise").max * 1e-9, "fall": spec.limits.row("delay_fall").max * 1e-9}
@@ -632,6 +657,15 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
             break
     stage["sink_units"] = sink_units
     stage["low_v"] = lows
+    stage["rule_fingers"], stage["rule_sink_units"] = stage["fingers"], sink_units
+    if stage_choice is not None:
+        # a choice made from simulated candidates replaces the bound rule's sink and width
+        sink_units, fingers = stage_choice
+        if not (1 <= sink_units <= MAX_SINK_UNITS and fingers >= 2):
+            raise ControlError(f"second-stage choice {stage_choice!r} is outside 1 to {MAX_SINK_UNITS} sink "
+                               f"units and two or more fingers")
+        stage.update(kind="fixed", sink_units=sink_units, fingers=fingers,
+                     w_um=round(fingers * STAGE_FINGER_UM, 4), chosen_by="simulation")
 
     load = inputs["load"]
     devices = {
@@ -645,8 +679,11 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
         "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": SINK_DIODE.times(SINK_RATIO),
         "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, buffer_um["buffer_pmos"], 1),
         "buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, buffer_um["buffer_nmos"], 1),
-        "clip": clip, "clip_sink": BIAS_UNIT,
-        "leg_switch": LEG_SWITCH, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
+        # the vrep clip diode also carries its sink, so it is widened to the same current density
+        "clip": clip, "clip_sink": BIAS_UNIT.times(CLIP_SINK_UNITS),
+        "clip_rep": Device(clip.device, clip.l_um, clip.finger_w_um,
+                           round(clip.fingers * (follower_units + CLIP_SINK_UNITS) / follower_units)),
+        "leg_switch": LEG_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS, "leg_pass_nmos": LEG_PASS_NMOS, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
 
     # legs: the plan's estimate until the baseline delays are simulated
@@ -679,7 +716,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None):
     leak = {corner.name: leakage(nmos[corner.name], pmos[corner.name], off_devices, corner.vdd) for corner in corners}
     names = ("reference", "followers", "tail", "second_stage")
     power, worst = power_sum({name: {corner: branches[corner][name] for corner in branches} for name in names},
-                             leak, {corner.name: corner.vdd for corner in corners})
+                             leak, {corner.name: corner.vdd for corner in corners}, power_limit)
 
     units = {"tail": tail_units, "follower": follower_units, "fixed_sink": sink_units, "clip_sink": CLIP_SINK_UNITS,
              "clip_gap_mv": {name: gap * 1e3 for name, (gap, _) in gaps.items()},

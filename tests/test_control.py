@@ -302,7 +302,8 @@ def test_reference_current_against_simulation(tmp_path):
     spec = load_spec(ROOT / "specs" / "sg13g2_0v7.toml")
     pmos = {name: gmid.load("sg13_lv_pmos", name) for name in table}
     switch = Device("sg13_lv_pmos", 0.5, 4.0, 3)
-    size = control.size_control(spec, nmos, pmos, tmp_path / "resistors", switch)
+    # the reference alone is under test, so the power bound of the rule's second stage is lifted
+    size = control.size_control(spec, nmos, pmos, tmp_path / "resistors", switch, power_limit=math.inf)
     assert size.reference.rppd_um == reference.rppd_um
     text = netlist.render("control", spec="tests", **size.netlist_context())
     path = tmp_path / "reference.spice"
@@ -325,3 +326,40 @@ def test_compensated_delays_by_hand():
     # a baseline longer than the ramp to the clamp level reads the clamp overdrive
     late = control.compensated(Size, {"rise": 400e-9, "fall": 100e-9}, slopes, 0.62)
     assert late["on_error_mv"] == pytest.approx(620.0)
+
+
+# second stage chosen from simulated candidates
+
+LIMITS_S = {"rise": 80e-9, "fall": 200e-9}
+
+
+def test_stage_candidates_around_the_rule():
+    assert control.stage_candidates(3, 8) == [(2, 2), (2, 4), (2, 8), (3, 2), (3, 4), (3, 8)]
+    assert control.stage_candidates(1, 2) == [(1, 2)]
+    with pytest.raises(control.ControlError):
+        control.stage_candidates(0, 8)
+
+
+def test_stage_choice_takes_the_smallest_worst_share_in_both_orders():
+    fast_rise = {"ss_cold": {"rise": 100e-9, "fall": 150e-9}, "fs": {"rise": 90e-9, "fall": 120e-9}}
+    slow_fall = {"ss_cold": {"rise": 90e-9, "fall": 300e-9}, "fs": {"rise": 85e-9, "fall": 120e-9}}
+    results = {(2, 4): fast_rise, (3, 8): slow_fall}
+    # worst shares: 1.25 (rise at ss_cold) against 1.5 (fall at ss_cold)
+    choice, scores = control.choose_stage_by_delay(results, LIMITS_S)
+    assert choice == (2, 4) and scores[(2, 4)] == pytest.approx(1.25)
+    again, _ = control.choose_stage_by_delay(dict(reversed(list(results.items()))), LIMITS_S)
+    assert again == (2, 4)
+
+
+def test_stage_choice_breaks_ties_with_the_smaller_sink():
+    same = {"ss_cold": {"rise": 80e-9, "fall": 100e-9}}
+    choice, _ = control.choose_stage_by_delay({(3, 2): same, (2, 6): same}, LIMITS_S)
+    assert choice == (2, 6)
+
+
+def test_stage_choice_skips_a_candidate_without_figures_and_fails_with_none():
+    good = {"ss_cold": {"rise": 120e-9, "fall": 150e-9}}
+    choice, scores = control.choose_stage_by_delay({(2, 2): {"ss_cold": None}, (2, 4): good}, LIMITS_S)
+    assert choice == (2, 4) and (2, 2) not in scores
+    with pytest.raises(control.ControlError, match="no second-stage candidate"):
+        control.choose_stage_by_delay({(2, 2): {"ss_cold": None}, (3, 4): {}}, LIMITS_S)
