@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import re
 import json
 import sys
 from pathlib import Path
@@ -99,14 +98,28 @@ def simulate_rectifier(spec, size, build):
              None)]
 
 
-def control_bench(name, views, corner, build):
+def control_bench(name, views, corner, build, tag=""):
     """Figures of one bench, or the reason it printed none."""
     netlists = [views / "control.spice", views / "switch.spice"]
     try:
-        return bench.run(f"benches/{name}.sp", netlists, corner, build / "runs" / name / corner.name,
+        return bench.run(f"benches/{name}.sp", netlists, corner, build / "runs" / name / tag / corner.name,
                          CONTROL_FIGURES[name])
     except kit.SimulationError as error:
         return str(error)
+
+
+def delay_edges(figures):
+    """Rising and falling delay in seconds from the delay bench's figures, or None without them."""
+    if not isinstance(figures, dict):
+        return None
+    return {"rise": figures["rise_ns"] * 1e-9, "fall": figures["fall_ns"] * 1e-9}
+
+
+def switch_of(record):
+    if "switch" not in record:
+        raise specmod.SpecError("the control cell is sized after the switch, whose record is missing")
+    entry = record["switch"]
+    return Device(entry["device"], entry["l_um"], entry["finger_w_um"], entry["fingers"])
 
 
 def run_many(jobs, tasks):
@@ -118,11 +131,7 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     limits = spec.limits
     nmos = load_tables(limits, tables_dir, "sg13_lv_nmos")
     pmos = load_tables(limits, tables_dir, "sg13_lv_pmos")
-    if "switch" not in record:
-        raise specmod.SpecError("the control cell is sized after the switch, whose record is missing")
-    switch_record = record["switch"]
-    switch_device = Device(switch_record["device"], switch_record["l_um"], switch_record["finger_w_um"],
-                           switch_record["fingers"])
+    switch_device = switch_of(record)
     views = build / "views"
     stored = record.get("control", {}).get("baseline_ns")
     delays = None
@@ -143,7 +152,7 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     if simulate:
         # legs from the simulated baseline delays of the first netlist
         results = run_many(jobs, [(control_bench, "delay", views, corner, build) for corner in limits.corners])
-        delays = {corner.name: {"rise": figures["rise_ns"] * 1e-9, "fall": figures["fall_ns"] * 1e-9}
+        delays = {corner.name: delay_edges(figures)
                   for corner, figures in zip(limits.corners, results) if isinstance(figures, dict)}
         missing = [corner.name for corner, figures in zip(limits.corners, results) if not isinstance(figures, dict)]
         if "tt" in missing:
@@ -167,16 +176,6 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     return size, nmos, pmos, delays
 
 
-def candidate_delay(views, corner, build, tag):
-    netlists = [views / "control.spice", views / "switch.spice"]
-    try:
-        figures = bench.run("benches/delay.sp", netlists, corner, build / "runs" / "stage" / tag / corner.name,
-                            CONTROL_FIGURES["delay"])
-    except kit.SimulationError:
-        return None
-    return {"rise": figures["rise_ns"] * 1e-9, "fall": figures["fall_ns"] * 1e-9}
-
-
 def choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record):
     """Second-stage sink and width from delay runs of candidates around the bound rule's choice,
     at the corners the rule sizes for."""
@@ -186,7 +185,7 @@ def choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record):
                                 power_limit=math.inf)
     stage = rule.second_stage
     names = ("ss_cold", "fs")
-    sized, tasks = {}, []
+    tasks, keys = [], []
     for candidate in control.stage_candidates(stage["rule_sink_units"], stage["rule_fingers"]):
         try:
             size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device,
@@ -198,15 +197,14 @@ def choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record):
         folder = build / "stage" / tag
         netlist.write("control", folder, spec=spec.path.as_posix(), **size.netlist_context())
         (folder / "switch.spice").write_text((views / "switch.spice").read_text())
-        sized[candidate] = size
-        tasks += [(candidate_delay, folder, limits.corner(name), build, tag) for name in names]
-    if not sized:
+        for name in names:
+            tasks.append((control_bench, "delay", folder, limits.corner(name), build, f"stage/{tag}"))
+            keys.append((candidate, name))
+    if not tasks:
         raise control.ControlError("every second-stage candidate was refused")
-    results = run_many(jobs, tasks)
-    found = {candidate: {} for candidate in sized}
-    for task, result in zip(tasks, results):
-        candidate = tuple(int(part) for part in re.findall(r"\d+", task[4]))
-        found[candidate][task[2].name] = result
+    found = {}
+    for (candidate, name), figures in zip(keys, run_many(jobs, tasks)):
+        found.setdefault(candidate, {})[name] = delay_edges(figures)
     row_limits = {"rise": limits.row("delay_rise").max * 1e-9, "fall": limits.row("delay_fall").max * 1e-9}
     choice, scores = control.choose_stage_by_delay(found, row_limits)
     record.setdefault("control", {})["stage_candidates"] = [
@@ -350,10 +348,7 @@ def main(argv=None):
                                                     simulate=not args.no_simulation)
             describe_control(size)
             if not args.no_simulation:
-                switch_record = record["switch"]
-                switch_device = Device(switch_record["device"], switch_record["l_um"], switch_record["finger_w_um"],
-                                       switch_record["fingers"])
-                rows += simulate_control(spec, size, nmos, pmos, delays, build, args.jobs, switch_device)
+                rows += simulate_control(spec, size, nmos, pmos, delays, build, args.jobs, switch_of(record))
         record_path.parent.mkdir(parents=True, exist_ok=True)
         record_path.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     except (specmod.SpecError, switch.SizingError, rectifier.RectifierError, control.ControlError, DeviceError,

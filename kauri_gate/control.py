@@ -15,6 +15,7 @@ PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
 RESISTORS = ("rppd", "rhigh")
 RESISTOR_WIDTH_UM = 0.5
 SERIES_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
+FILTER_SIDE_UM = 7.0
 
 
 class ControlError(RuntimeError):
@@ -314,7 +315,7 @@ def cap_offset(offset, sigma, slope, cap=OFFSET_CAP):
 
 # rc filter
 
-def rc_filter(early_on_offset, fall_slope, burst_width, capacitor_side_um=7.0, margin=1.2):
+def rc_filter(early_on_offset, fall_slope, burst_width, capacitor_side_um=FILTER_SIDE_UM, margin=1.2):
     low = 1.5 * early_on_offset / fall_slope
     high = burst_width / 3
     if low > high:
@@ -464,6 +465,12 @@ def steered_gate(nmos_ss, clip_v, pair, tail_current):
                           finger_w=pair.finger_w_um * 1e-6, fingers=pair.fingers)
 
 
+def first_stage_low(table, clip_v, tail_current, pair):
+    """First-stage output low level: the vrep-side pair device carries the whole tail with its gate
+    at the clip level and little drain-source voltage, plus 30 mV."""
+    return source_level(table, clip_v, 0.0, tail_current, pair) + 0.03
+
+
 def clip_levels(table, corner, follower, clip, current):
     """Clip node and follower output of a follower whose drain is the clip device's source."""
     clip_v = source_level(table, corner.vdd, corner.vdd, current, clip)
@@ -606,7 +613,8 @@ def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     return legs
 
 
-def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None, power_limit=POWER_SIZING_MAX):
+def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None,
+                 power_limit=POWER_SIZING_MAX):
     corners = spec.limits.corners
     by_name = {corner.name: corner for corner in corners}
     limits = {"rise": spec.limits.row("delay_rise").max * 1e-9, "fall": spec.limits.row("delay_fall").max * 1e-9}
@@ -629,11 +637,8 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
     clip, gaps = size_clip(nmos, corners, inputs["follower"],
                            {name: follower_units * unit for name, unit in unit_at.items()}, CLIPS)
 
-    # first-stage low level: the vrep-side pair device carries the tail with its gate at the clip
-    lows = {}
-    for name in ("ss_cold", "fs"):
-        clip_v = gaps[name][1]
-        lows[name] = source_level(nmos[name], clip_v, 0.0, tail_units * unit_at[name], inputs["pair"]) + 0.03
+    lows = {name: first_stage_low(nmos[name], gaps[name][1], tail_units * unit_at[name], inputs["pair"])
+            for name in ("ss_cold", "fs")}
 
     # buffer: each device moves the switch gate by half the supply in a small share of the rising limit
     buffer_um = {}
@@ -641,7 +646,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
         vdd = by_name[corner].vdd
         gate_load = switch.nearest(pmos[corner], "cgg", vgs=vdd / 2, vds=vdd / 2)
         drive = table[corner].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
-        buffer_um[device] = buffer_width(gate_load, vdd / 2, drive / 1.0, BUFFER_SHARE * limits["rise"])
+        buffer_um[device] = buffer_width(gate_load, vdd / 2, drive, BUFFER_SHARE * limits["rise"])
     buffer_cap = {}
     for name in ("ss_cold", "fs"):
         vdd = by_name[name].vdd
@@ -683,7 +688,8 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
         "clip": clip, "clip_sink": BIAS_UNIT.times(CLIP_SINK_UNITS),
         "clip_rep": Device(clip.device, clip.l_um, clip.finger_w_um,
                            round(clip.fingers * (follower_units + CLIP_SINK_UNITS) / follower_units)),
-        "leg_switch": LEG_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS, "leg_pass_nmos": LEG_PASS_NMOS, "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
+        "leg_switch": LEG_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS, "leg_pass_nmos": LEG_PASS_NMOS,
+        "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
 
     # legs: the plan's estimate until the baseline delays are simulated
@@ -698,7 +704,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
                                                         spec["slopes.burst_width"])
     rhigh_per_um = reference.per_um["rhigh"]
     filter_ = {"tau_ns": tau * 1e9, "capacitance_ff": capacitance * 1e15, "resistance_mohm": resistance / 1e6,
-               "side_um": 7.0, "w_um": RESISTOR_WIDTH_UM, "rhigh_um": round(resistance / rhigh_per_um, 1)}
+               "side_um": FILTER_SIDE_UM, "w_um": RESISTOR_WIDTH_UM, "rhigh_um": round(resistance / rhigh_per_um, 1)}
 
     # power in the worse state at every corner
     sense_ratio = (STAGE_SENSE.w_um / STAGE_SENSE.l_um) / (load.w_um / load.l_um)
@@ -762,7 +768,7 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     # three n UT of differential steer the pair, n UT being ID over gm
     steer = 3 * (tail / 2) / gm_pair / gain
     clip_v, _ = clip_levels(nmos[name], corner, inputs["follower"], devices["clip"], size.units["follower"] * unit)
-    low = source_level(nmos[name], clip_v, 0.0, tail, inputs["pair"]) + 0.03
+    low = first_stage_low(nmos[name], clip_v, tail, inputs["pair"])
     pull_up = pmos[name].lookup("id", vgs=vdd - low, vds=vdd / 2, l=STAGE_L_UM * 1e-6,
                                 finger_w=STAGE_FINGER_UM * 1e-6, fingers=stage.fingers)
     drive_n = nmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
