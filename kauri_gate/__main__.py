@@ -11,10 +11,12 @@ from . import bench, control, gmid, kit, netlist, rectifier, spec as specmod, sw
 from .device import Device, DeviceError
 
 CELLS = ("switch", "rectifier", "control")
+BUFFER_CORNERS = ("ss_cold", "fs")
 CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["offset_mv"],
                    "delay": ["rise_ns", "fall_ns"],
                    "trip": ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"],
-                   "gating": ["decision_ok", "gate_high_min_v", "gate_low_max_v"]}
+                   "gating": ["decision_ok", "gate_high_min_v", "gate_low_max_v"],
+                   "levels": ["rest_v", "closed_v", "trip_v", "swing_v"]}
 
 
 def load_tables(limits, directory, device):
@@ -140,14 +142,11 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
         # a rebuild without simulation keeps the legs of the stored baseline
         delays = {name: {edge: value * 1e-9 for edge, value in edges.items()} for name, edges in stored.items()}
         missing = record["control"].get("baseline_missing", [])
-    choice = None
-    stored_stage = record.get("control", {}).get("second_stage", {})
-    if not simulate and stored_stage.get("chosen_by") == "simulation":
-        choice = (stored_stage["sink_units"], stored_stage["fingers"])
+    buffer = record.get("control", {}).get("second_stage", {}).get("buffer", "geometric_mean")
     if simulate:
-        choice = choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record)
+        buffer = choose_buffer(spec, nmos, pmos, build, jobs, switch_device, views, record)
     size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
-                                stage_choice=choice)
+                                buffer=buffer)
     netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
     if simulate:
         # legs from the simulated baseline delays of the first netlist
@@ -163,12 +162,12 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
             slowest = {edge: max(values[edge] for values in delays.values()) for edge in ("rise", "fall")}
             delays.update({name: dict(slowest) for name in missing})
         size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
-                                    stage_choice=choice)
+                                    buffer=buffer)
         netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
-    candidates = record.get("control", {}).get("stage_candidates")
+    candidates = record.get("control", {}).get("buffer_candidates")
     record["control"] = size.record()
     if candidates is not None:
-        record["control"]["stage_candidates"] = candidates
+        record["control"]["buffer_candidates"] = candidates
     if delays is not None:
         record["control"]["baseline_ns"] = {name: {edge: value * 1e9 for edge, value in edges.items()}
                                             for name, edges in delays.items()}
@@ -176,51 +175,37 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     return size, nmos, pmos, delays
 
 
-def choose_stage(spec, nmos, pmos, build, jobs, switch_device, views, record):
-    """Second-stage sink and width from delay runs of candidates around the bound rule's choice,
-    at the corners the rule sizes for."""
+def choose_buffer(spec, nmos, pmos, build, jobs, switch_device, views, record):
+    """The geometric-mean buffer where its delays meet both limits at the corners that bound the
+    edges, else the small buffer, with the geometric-mean figures kept in the record."""
     limits = spec.limits
-    # the rule's own choice may be over the power bound, while a smaller candidate is not
-    rule = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device,
-                                power_limit=math.inf)
-    stage = rule.second_stage
-    names = ("ss_cold", "fs")
+    names = BUFFER_CORNERS
     tasks, keys = [], []
-    for candidate in control.stage_candidates(stage["rule_sink_units"], stage["rule_fingers"]):
-        try:
-            size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device,
-                                        stage_choice=candidate)
-        except control.ControlError as error:
-            print(f"control: second-stage candidate {candidate} refused: {error}")
-            continue
-        tag = f"sink{candidate[0]}_fingers{candidate[1]}"
-        folder = build / "stage" / tag
+    for buffer in ("geometric_mean", "small"):
+        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, buffer=buffer)
+        folder = build / "buffer" / buffer
         netlist.write("control", folder, spec=spec.path.as_posix(), **size.netlist_context())
         (folder / "switch.spice").write_text((views / "switch.spice").read_text())
         for name in names:
-            tasks.append((control_bench, "delay", folder, limits.corner(name), build, f"stage/{tag}"))
-            keys.append((candidate, name))
-    if not tasks:
-        raise control.ControlError("every second-stage candidate was refused")
+            tasks.append((control_bench, "delay", folder, limits.corner(name), build, f"buffer/{buffer}"))
+            keys.append((buffer, name))
     found = {}
-    for (candidate, name), figures in zip(keys, run_many(jobs, tasks)):
-        found.setdefault(candidate, {})[name] = delay_edges(figures)
+    for (buffer, name), figures in zip(keys, run_many(jobs, tasks)):
+        found.setdefault(buffer, {})[name] = delay_edges(figures)
     row_limits = {"rise": limits.row("delay_rise").max * 1e-9, "fall": limits.row("delay_fall").max * 1e-9}
-    choice, scores = control.choose_stage_by_delay(found, row_limits)
-    record.setdefault("control", {})["stage_candidates"] = [
-        {"sink_units": candidate[0], "fingers": candidate[1], "score": scores.get(candidate),
+    scores = {buffer: control.worst_share(corners, row_limits) for buffer, corners in found.items()}
+    record.setdefault("control", {})["buffer_candidates"] = [
+        {"buffer": buffer, "score": scores[buffer],
          "delays_ns": {name: (None if value is None else {edge: seconds * 1e9 for edge, seconds in value.items()})
-                       for name, value in found[candidate].items()}}
-        for candidate in found]
-    for candidate in found:
-        shown = "none" if candidate not in scores else f"{scores[candidate]:.2f}"
-        print(f"control: second stage {candidate[1]} fingers with a {candidate[0]}-unit sink, worst delay over "
-              f"its limit {shown}")
-    return choice
-
-
-def bound(value):
-    return "none" if value is None else f"{value:.2f}"
+                       for name, value in found[buffer].items()}}
+        for buffer in found]
+    for buffer, score in scores.items():
+        shown = "none" if score is None else f"{score:.2f}"
+        edges = ", ".join(f"{name} rise {value['rise'] * 1e9:.0f} ns fall {value['fall'] * 1e9:.0f} ns"
+                          if value else f"{name} no figure" for name, value in found[buffer].items())
+        print(f"control: {buffer} buffer, worst delay over its limit {shown} ({edges})")
+    meets = scores["geometric_mean"] is not None and scores["geometric_mean"] <= 1.0
+    return "geometric_mean" if meets else "small"
 
 
 def describe_control(size, stream=sys.stdout):
@@ -236,9 +221,15 @@ def describe_control(size, stream=sys.stdout):
         f"{size.units['pair_gate_ff']:.1f} fF), pair {inputs['pair'].w_um}/{inputs['pair'].l_um} um in "
         f"{inputs['pair'].fingers} fingers, load {inputs['load'].w_um}/{inputs['load'].l_um} um, offset sigma "
         f"{inputs['sigma'] * 1e3:.2f} mV, least headroom at {inputs['headroom_corner']}\n"
-        f"second stage: {stage['kind']}, bounds {bound(stage['lower_um'])} to {bound(stage['upper_um'])} um, "
-        f"{stage['w_um']} um with a {stage['sink_units']}-unit sink, buffer NMOS "
-        f"{size.devices['buffer_nmos'].w_um} um and PMOS {size.devices['buffer_pmos'].w_um} um\n"
+        f"second stage: {stage['w_um']} um in {stage['fingers']} fingers with its well on its gate and a "
+        f"{stage['sink_units']}-unit sink, {stage['buffer'].replace('_', ' ')} buffer, NMOS "
+        f"{size.devices['buffer_nmos'].w_um}/{size.devices['buffer_nmos'].l_um} um and PMOS "
+        f"{size.devices['buffer_pmos'].w_um}/{size.devices['buffer_pmos'].l_um} um\n"
+        f"first-stage clamps: rest {min(v['spacing_open_v'] for v in stage['levels'].values()) * 1e3:.0f} to "
+        f"{max(v['spacing_open_v'] for v in stage['levels'].values()) * 1e3:.0f} mV above the trip level and "
+        f"low level {min(v['spacing_closed_v'] for v in stage['levels'].values()) * 1e3:.0f} to "
+        f"{max(v['spacing_closed_v'] for v in stage['levels'].values()) * 1e3:.0f} mV below it over the "
+        f"corners, closest at {stage['closest_corner']}\n"
         f"follower clip: {size.devices['clip'].fingers} fingers of {size.devices['clip'].finger_w_um}/"
         f"{size.devices['clip'].l_um} um, gap {min(size.units['clip_gap_mv'].values()):.1f} to "
         f"{max(size.units['clip_gap_mv'].values()):.1f} mV over the corners\n")
@@ -265,7 +256,7 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
                                           size.reference.resistance)
     rows.append(("reference.unit_na", "tt", predicted * 1e9, current * 1e9, None))
 
-    tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip")
+    tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip", "levels")
              for corner in limits.corners]
     tasks.append((control_bench, "offset", views, typical, build))
     gating_row = limits.row("gating_yield")
@@ -282,8 +273,18 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
         name = corner.name
         rows.append(("quiescent.power_nw", name, size.power[name] * 1e9, figure("quiescent", name, "power_nw"),
                      power_row))
-    rows.append(("offset.offset_mv", "tt", 0.0, figure("offset", "tt", "offset_mv"),
-                 limits.row("offset").max))
+    unit = size.units["unit_na"]["tt"] * 1e-9
+    rows.append(("offset.offset_mv", "tt", control.follower_offset(
+        nmos["tt"], typical, size.inputs["follower"], size.inputs["follower_load"], size.units["follower"] * unit,
+        size.units["follower_load"] * unit) * 1e3,
+        figure("offset", "tt", "offset_mv"), limits.row("offset").max))
+    for corner in limits.corners:
+        predicted = size.second_stage["levels"][corner.name]
+        for quantity, key in (("rest_v", "rest_v"), ("closed_v", "closed_v"), ("trip_v", "trip_v")):
+            rows.append((f"levels.{quantity}", corner.name, predicted[key], figure("levels", corner.name, quantity),
+                         None))
+        rows.append(("levels.swing_v", corner.name, predicted["rest_v"] - predicted["closed_v"],
+                     figure("levels", corner.name, "swing_v"), None))
     # one run without mismatch, so a correct decision is 1
     for corner in gating_corners:
         rows.append(("gating.decision_ok", corner.name, 1.0, figure("gating", corner.name, "decision_ok"),

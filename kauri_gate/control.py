@@ -51,15 +51,19 @@ def pair_sigma(avt, mos):
     return math.sqrt(2.0) * avt / math.sqrt(mos.area_um2 * 1e-12)
 
 
-def offset_sigma(avt, pair, follower, load, load_gain, follower_gain):
-    """Input offset sigma at vrep: followers in full, pair and loads through the follower gain."""
+def offset_sigma(avt, pair, follower, load, load_gain, follower_gain, load_follower=None):
+    """Input offset sigma at vrep: followers in full, pair and loads through the follower gain.
+    The vload follower may be smaller than the vrep follower."""
     if not 0 < follower_gain <= 1:
         raise ControlError(f"follower gain {follower_gain!r} must lie in (0, 1]")
     if load_gain < 0:
         raise ControlError(f"load gm ratio {load_gain!r} must not be negative")
     at_pair = math.hypot(pair_sigma(avt["sg13_lv_nmos"], pair),
                          pair_sigma(avt["sg13_lv_pmos"], load) * load_gain)
-    return math.hypot(pair_sigma(avt["sg13_lv_nmos"], follower), at_pair / follower_gain)
+    other = follower if load_follower is None else load_follower
+    followers = math.hypot(pair_sigma(avt["sg13_lv_nmos"], follower),
+                           pair_sigma(avt["sg13_lv_nmos"], other)) / math.sqrt(2.0)
+    return math.hypot(followers, at_pair / follower_gain)
 
 
 # headroom
@@ -218,60 +222,23 @@ def choose_resistor(spreads):
 
 # second stage and buffer
 
-def _first(test, low, high, steps=60):
-    """Smallest width in [low, high] where a test that turns true once is true."""
-    if test(low):
-        return low
-    if not test(high):
-        return None
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if test(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+def geometric_buffer(stage, switch, pmos_l_um=None):
+    """Inverter whose NMOS and PMOS each have the geometric mean of the second-stage and switch widths."""
+    if stage.w_um <= 0 or switch.w_um <= 0:
+        raise ControlError("the buffer needs positive second-stage and switch widths")
+    width = max(0.3, round(math.sqrt(stage.w_um * switch.w_um) / GRID_UM) * GRID_UM)
+    fingers = max(1, math.ceil(width / 4.0 - 1e-9))
+    finger = round(width / fingers / GRID_UM) * GRID_UM
+    return {"buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, finger, fingers),
+            "buffer_pmos": Device("sg13_lv_pmos", pmos_l_um or GEOMETRIC_PMOS_L_UM, finger, fingers)}
 
 
-def stage_bounds(pull_up_per_um, sink, drain_cap_per_um, buffer_cap, fixed_cap,
-                 swing, rise_time, fall_time, low_um=0.3, high_um=100.0):
-    """Width bounds of the second-stage PMOS with a fixed sink: the rise needs enough pull-up over
-    the sink, the fall needs the sink to discharge the output, whose load grows with the width."""
-    if min(pull_up_per_um, sink, rise_time, fall_time, swing) <= 0:
-        raise ControlError("second-stage bounds need positive currents, swing and times")
-
-    def load(width):
-        return fixed_cap + buffer_cap + drain_cap_per_um * width
-
-    def rises(width):
-        net = pull_up_per_um * width - sink
-        return net > 0 and load(width) * swing / net <= rise_time
-
-    def falls(width):
-        return load(width) * swing / sink <= fall_time
-
-    lower = _first(rises, low_um, high_um)
-    upper = _first(lambda width: not falls(width), low_um, high_um)
-    if upper == low_um:
-        upper = None
-    elif upper is None:
-        upper = high_um
-    return lower, upper
-
-
-def choose_stage(lower, upper):
-    if lower is None or upper is None or lower > upper:
-        return "class_ab", None
-    return "fixed", math.sqrt(lower * upper)
-
-
-def buffer_width(switch_gate, swing, drive_per_um, time, low_um=0.3):
-    """Smallest buffer device that moves the switch gate by the swing within the time. A wider
-    buffer only loads the second stage, whose sink sets the falling delay."""
-    if min(switch_gate, swing, drive_per_um, time) <= 0:
-        raise ControlError("buffer width needs a positive gate load, swing, drive and time")
-    width = switch_gate * swing / (drive_per_um * time)
-    return max(low_um, math.ceil(width / GRID_UM - 1e-9) * GRID_UM)
+def stage_candidates(sinks):
+    """Second-stage sinks to simulate, each with the fingers that put the stage at the trip
+    replica's current density."""
+    if not sinks or min(sinks) < 1:
+        raise ControlError(f"second-stage sinks {sinks!r} must be one unit or more")
+    return [(sink, sink * STAGE_FINGERS_PER_UNIT) for sink in sorted(set(sinks))]
 
 
 # proteresis
@@ -383,31 +350,45 @@ STARTUP_BIAS = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
 LEG_PASS_PMOS = Device("sg13_lv_pmos", 0.13, 1.0, 1)
 LEG_PASS_NMOS = Device("sg13_lv_nmos", 0.13, 1.0, 1)
+LEG_FINGER = Device("sg13_lv_pmos", 0.5, 0.5, 1)
 CLIPS = tuple(Device("sg13_lv_nmos", 1.0, 1.0, fingers) for fingers in (5, 10, 20, 40))
 CLIP_GAP_UT = 2.5
 CLIP_SIDE_UM = 8.0
 CLIP_SINK_UNITS = 1
-BUFFER_SHARE = 0.05
 LOGIC_PMOS = Device("sg13_lv_pmos", 0.5, 0.3, 1)
-LOGIC_NMOS = Device("sg13_lv_nmos", 0.5, 0.3, 1)
-SINK_DIODE = Device("sg13_lv_nmos", 2.0, 0.3, 1)
-STAGE_SENSE = Device("sg13_lv_pmos", 5.0, 0.3, 1)
+# a longer NMOS leaks more in this kit
+LOGIC_NMOS = Device("sg13_lv_nmos", 0.13, 0.3, 1)
 STAGE_FINGER_UM = 0.3
 STAGE_L_UM = 0.2
+STAGE_FINGERS_PER_UNIT = 2
+SINK_OPTIONS = (1, 2, 3)
+DEFAULT_SINK_UNITS = 2
 BUFFER_L_UM = 0.13
-FOLLOWERS = (Device("sg13_lv_nmos", 5.0, 0.3, 2), Device("sg13_lv_nmos", 5.0, 1.0, 1),
-             Device("sg13_lv_nmos", 5.0, 1.0, 2))
+GEOMETRIC_PMOS_L_UM = 0.3
+SMALL_BUFFER = {"buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, 0.3, 1),
+                "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, 0.3, 1)}
+# first-stage clamps and their trip replica
+INJECTION = Device("sg13_lv_pmos", 4.0, 0.5, 1)
+CLAMP = Device("sg13_lv_pmos", 0.5, 0.3, 1)
+CLAMP_COPY = Device("sg13_lv_pmos", 0.5, 4.0, 1)
+LOW_CLAMP = Device("sg13_lv_nmos", 0.5, 0.3, 1)
+LOW_COPY = Device("sg13_lv_nmos", 0.5, 0.3, 2)
+SPACING = (0.05, 0.15)
+SINK_VDS = 0.3
+# the vload follower runs at the vrep follower's current density; one unit read 17 mV of offset at
+# 3 sigma of 40 samples against the 15 mV limit, two units 13 mV
+LOAD_FOLLOWER_UNITS = 2
+FOLLOWER_FINGERS = (Device("sg13_lv_nmos", 5.0, 0.3, 1), Device("sg13_lv_nmos", 10.0, 0.3, 1),
+                    Device("sg13_lv_nmos", 5.0, 1.0, 1))
 PAIRS = (Device("sg13_lv_nmos", 2.0, 1.0, 2), Device("sg13_lv_nmos", 4.0, 1.0, 2),
          Device("sg13_lv_nmos", 4.0, 1.0, 4))
 LOADS = (Device("sg13_lv_pmos", 1.0, 1.0, 2), Device("sg13_lv_pmos", 1.0, 1.0, 4), Device("sg13_lv_pmos", 2.0, 1.0, 4))
 OFFSET_BUDGET = 12e-3
 WIRING_F = 5e-15
-SINK_RATIO = 8
-MAX_SINK_UNITS = 6
 KICK_SIDE_UM = 2.5
 CLAMP_V = 1.32
 UNIT_CURRENT = 10e-9
-CORE_CURRENT = 20e-9
+CORE_CURRENT = 10e-9
 LOGIC_GATES = 7
 
 
@@ -424,37 +405,54 @@ def pair_point(nmos, pmos, corner, follower, pair, load, follower_current, tail_
     return dict(vgs=level.follower_v - level.tail_v, vds=level.pair_vds, vsb=level.tail_v), level
 
 
-def input_stage(corners, nmos, pmos, avt, follower_current, tail_current, budget=OFFSET_BUDGET):
-    """Smallest follower, pair and load whose offset fits the budget with headroom at every corner."""
+def input_stage(corners, nmos, pmos, avt, follower_units, tail_current, budget=OFFSET_BUDGET):
+    """Smallest follower, pair and load whose offset fits the budget with headroom at every corner.
+    Each follower has one finger per sink unit, so both run at one current density."""
     typical = next(corner for corner in corners if corner.name == "tt")
+    if follower_units < LOAD_FOLLOWER_UNITS:
+        raise ControlError(f"follower sink of {follower_units!r} units")
     tried = []
     # the pair and load gates load the fast nodes, the follower gate is bootstrapped
-    options = sorted(((f, p, l) for f in FOLLOWERS for p in PAIRS for l in LOADS),
+    options = sorted(((f, p, l) for f in FOLLOWER_FINGERS for p in PAIRS for l in LOADS),
                      key=lambda option: (option[1].area_um2 + option[2].area_um2, option[0].area_um2))
-    for follower, pair, load in options:
+    for finger, pair, load in options:
         if pair.fingers < 2:
             raise ControlError(f"each pair device needs at least two fingers, got {pair.fingers}")
-        point, _ = pair_point(nmos["tt"], pmos["tt"], typical, follower, pair, load, follower_current, tail_current)
-        gain = follower_gain(nmos["tt"], typical.vdd, follower_current, follower)
+        follower, load_follower = finger.times(follower_units), finger.times(LOAD_FOLLOWER_UNITS)
+        load_current = LOAD_FOLLOWER_UNITS * UNIT_CURRENT
+        point, _ = pair_point(nmos["tt"], pmos["tt"], typical, load_follower, pair, load, load_current,
+                              tail_current)
+        gain = follower_gain(nmos["tt"], typical.vdd, load_current, load_follower)
         gm_pair = nmos["tt"].lookup("gm", l=pair.l_um * 1e-6, finger_w=pair.finger_w_um * 1e-6,
                                     fingers=pair.fingers, **point)
         vsg = diode_drop(pmos["tt"], tail_current / 2, load)
         gm_load = pmos["tt"].lookup("gm", vgs=vsg, vds=vsg, l=load.l_um * 1e-6,
                                     finger_w=load.finger_w_um * 1e-6, fingers=load.fingers)
-        sigma = offset_sigma(avt, pair, follower, load, gm_load / gm_pair, gain)
+        sigma = offset_sigma(avt, pair, follower, load, gm_load / gm_pair, gain, load_follower)
         if SIGMAS * sigma > budget:
             tried.append(f"{pair.w_um}/{pair.l_um} pair: 3 sigma {SIGMAS * sigma * 1e3:.1f} mV")
             continue
-        points = {corner.name: headroom(nmos[corner.name], pmos[corner.name], corner, follower, pair, load,
-                                        follower_current, tail_current) for corner in corners}
+        points = {corner.name: headroom(nmos[corner.name], pmos[corner.name], corner, load_follower, pair, load,
+                                        load_current, tail_current) for corner in corners}
         try:
             worst = check_headroom(points)
         except ControlError as error:
             tried.append(str(error))
             continue
-        return dict(follower=follower, pair=pair, load=load, sigma=sigma, follower_gain=gain,
-                    load_gain=gm_load / gm_pair, headroom=points, headroom_corner=worst, point=point)
+        return dict(follower=follower, follower_load=load_follower, pair=pair, load=load, sigma=sigma,
+                    follower_gain=gain, load_gain=gm_load / gm_pair, headroom=points, headroom_corner=worst,
+                    point=point)
     raise ControlError("no follower, pair and load meet the offset budget with headroom: " + "; ".join(tried[-3:]))
+
+
+def follower_offset(table, corner, follower, load_follower, follower_current, load_current):
+    """Systematic offset at vrep from the two followers: the difference of their gate-source
+    voltages at balance, each at its own sink."""
+    if min(follower_current, load_current) <= 0:
+        raise ControlError("follower offset needs positive follower currents")
+    rep = source_level(table, corner.vdd, corner.vdd, follower_current, follower)
+    load = source_level(table, corner.vdd, corner.vdd, load_current, load_follower)
+    return load - rep
 
 
 def steered_gate(nmos_ss, clip_v, pair, tail_current):
@@ -465,10 +463,56 @@ def steered_gate(nmos_ss, clip_v, pair, tail_current):
                           finger_w=pair.finger_w_um * 1e-6, fingers=pair.fingers)
 
 
-def first_stage_low(table, clip_v, tail_current, pair):
-    """First-stage output low level: the vrep-side pair device carries the whole tail with its gate
-    at the clip level and little drain-source voltage, plus 30 mV."""
-    return source_level(table, clip_v, 0.0, tail_current, pair) + 0.03
+def stage_vsg(table, current, mos, vds=None, body_on_gate=True):
+    """Source-gate voltage of a PMOS carrying current. With its well on its gate the body is
+    forward-biased by that same voltage."""
+    def step(vsg):
+        vsg = min(max(vsg, 0.05), 0.6)
+        return table.vgs_for("id", current, vds=vsg if vds is None else vds, vsb=-vsg if body_on_gate else 0.0,
+                             l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
+    return _settle(step, 0.3)
+
+
+def clamp_levels(nmos, pmos, corner, stage_finger, replica_current, unit_current, injection_current,
+                 tail_current, clamp=CLAMP, clamp_copy=CLAMP_COPY, low_clamp=LOW_CLAMP, low_copy=LOW_COPY):
+    """First-stage levels set by the trip replica: the trip level, where one stage finger carries the
+    replica current with its well on its gate, the rest level while the switch is open, where the
+    clamp carries half the tail into the tail node, and the low level while the switch is closed,
+    where the low clamp carries the tail. Clamp and copy are read at zero body bias, because both
+    sources sit near the trip level."""
+    if min(replica_current, unit_current, injection_current, tail_current) <= 0:
+        raise ControlError("clamp levels need positive replica, unit, injection and tail currents")
+    vdd = corner.vdd
+    trip = vdd - stage_vsg(pmos, replica_current, stage_finger)
+    gate = trip - diode_drop(pmos, unit_current, clamp_copy)
+    rest = gate + pmos.vgs_for("id", tail_current / 2, vds=0.2, vsb=0.0, l=clamp.l_um * 1e-6,
+                               finger_w=clamp.finger_w_um * 1e-6, fingers=clamp.fingers)
+    low_gate = trip + nmos.vgs_for("id", injection_current, vds=0.2, vsb=min(trip, 0.6), l=low_copy.l_um * 1e-6,
+                                   finger_w=low_copy.finger_w_um * 1e-6, fingers=low_copy.fingers)
+
+    def step(low):
+        low = min(max(low, 0.0), 0.6)
+        return low_gate - nmos.vgs_for("id", tail_current, vds=0.5, vsb=low, l=low_clamp.l_um * 1e-6,
+                                       finger_w=low_clamp.finger_w_um * 1e-6, fingers=low_clamp.fingers)
+    low = _settle(step, trip - 0.1)
+    return {"trip_v": trip, "gate_v": gate, "rest_v": rest, "low_gate_v": low_gate, "closed_v": low,
+            "spacing_open_v": rest - trip, "spacing_closed_v": trip - low}
+
+
+def check_clamps(levels, spacing=SPACING):
+    """levels: corner name to clamp_levels. Refuses a rest or low level outside the spacing bounds
+    from the trip level, or a clamp gate below ground."""
+    if not levels:
+        raise ControlError("no corner given for the clamp check")
+    low, high = spacing
+    for name, level in levels.items():
+        if level["gate_v"] < 0:
+            raise ControlError(f"clamp gate at {level['gate_v'] * 1e3:.0f} mV at {name}, below ground")
+        for key, state in (("spacing_open_v", "open"), ("spacing_closed_v", "closed")):
+            if not low <= level[key] <= high:
+                raise ControlError(f"first stage rests {level[key] * 1e3:.1f} mV from its trip with the switch "
+                                   f"{state} at {name}, outside {low * 1e3:g} to {high * 1e3:g} mV")
+    return min(levels, key=lambda name: min(levels[name]["spacing_open_v"], levels[name]["spacing_closed_v"]))
 
 
 def clip_levels(table, corner, follower, clip, current):
@@ -500,6 +544,21 @@ def follower_sink_units(gate, fall_slope, unit_current_ss):
     """Follower sink that slews the pair gate 1.5 times faster than the falling ramp at ss_cold."""
     needed = 1.5 * fall_slope * (gate + WIRING_F)
     return max(2, math.ceil(needed / unit_current_ss)), needed
+
+
+def sink_ratio(table, current, unit=BIAS_UNIT, diode=None, vds=SINK_VDS):
+    """Current of one bias sink over that of its diode: the diode sits at its own gate voltage, the
+    sinks at a higher drain voltage, which a 10 um device still feels at the hot corners."""
+    if current <= 0:
+        raise ControlError(f"bias unit current {current!r} must be positive")
+    diode = unit if diode is None else diode
+
+    def step(vgs):
+        return table.vgs_for("id", current, vds=min(max(vgs, 0.05), 0.7), l=diode.l_um * 1e-6,
+                             finger_w=diode.finger_w_um * 1e-6, fingers=diode.fingers)
+    vgs = _settle(step, 0.2)
+    copy = table.lookup("id", vgs=vgs, vds=vds, l=unit.l_um * 1e-6, finger_w=unit.finger_w_um * 1e-6)
+    return copy / (current / diode.fingers)
 
 
 def leakage(nmos, pmos, devices, vdd):
@@ -541,53 +600,22 @@ class ControlSize:
         resistor = {"w_um": RESISTOR_WIDTH_UM, "rppd_um": self.reference.rppd_um,
                     "rhigh_um": self.reference.rhigh_um}
         return {"devices": {name: mos.record() for name, mos in self.devices.items()},
-                "resistor": resistor, "filter": self.filter,
-                "class_ab": self.second_stage["kind"] == "class_ab", "kick_side_um": KICK_SIDE_UM,
+                "resistor": resistor, "filter": self.filter, "kick_side_um": KICK_SIDE_UM,
                 "clip_side_um": CLIP_SIDE_UM}
 
 
-def second_stage(pmos, corners, lows, fixed_sink, buffer_cap, limits):
-    """Second-stage PMOS width bounds at ss_cold and fs with a fixed sink. lows holds the first
-    stage's low level at each corner."""
-    lowers, uppers = [], []
-    for corner in corners:
-        vsg = corner.vdd - lows[corner.name]
-        per_um = pmos[corner.name].lookup("id", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
-                                          finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
-        drain = pmos[corner.name].lookup("cgd", vgs=vsg, vds=corner.vdd / 2, l=STAGE_L_UM * 1e-6,
-                                         finger_w=STAGE_FINGER_UM * 1e-6) / STAGE_FINGER_UM
-        lower, upper = stage_bounds(per_um, fixed_sink[corner.name], drain, buffer_cap[corner.name],
-                                    WIRING_F, corner.vdd / 2, limits["rise"] / 2, limits["fall"] / 2)
-        lowers.append(lower)
-        uppers.append(upper)
-    lower = None if None in lowers else max(lowers)
-    upper = None if None in uppers else min(uppers)
-    kind, width = choose_stage(lower, upper)
-    # the smallest width that meets the rise, because a wider stage loads the first stage
-    width = lower if lower is not None else STAGE_FINGER_UM * 2
-    fingers = max(2, math.ceil(width / STAGE_FINGER_UM - 1e-9))
-    return {"kind": kind, "lower_um": lower, "upper_um": upper, "fingers": fingers,
-            "w_um": round(fingers * STAGE_FINGER_UM, 4)}
-
-
-def stage_candidates(rule_sink_units, rule_fingers):
-    """Second-stage sinks and widths around the bound rule's choice, for simulation."""
-    if rule_sink_units < 1 or rule_fingers < 2:
-        raise ControlError(f"bound rule gave {rule_sink_units} sink units and {rule_fingers} fingers")
-    sinks = sorted({max(1, rule_sink_units - 1), rule_sink_units})
-    fingers = sorted({max(2, round(rule_fingers * share)) for share in (0.25, 0.5, 1.0)})
-    return [(sink, count) for sink in sinks for count in fingers]
+def worst_share(corners, limits):
+    """Largest delay over its limit at the corners tried, or None where a corner gave no figure."""
+    if not corners or any(value is None for value in corners.values()):
+        return None
+    return max(max(edges["rise"] / limits["rise"], edges["fall"] / limits["fall"]) for edges in corners.values())
 
 
 def choose_stage_by_delay(results, limits):
     """results: (sink units, fingers) to {corner: {"rise": s, "fall": s}} or None where the bench
     printed nothing. Picks the smallest worst delay as a share of its limit, then the smaller sink."""
-    scores = {}
-    for candidate, corners in results.items():
-        if not corners or any(value is None for value in corners.values()):
-            continue
-        scores[candidate] = max(max(edges["rise"] / limits["rise"], edges["fall"] / limits["fall"])
-                                for edges in corners.values())
+    scores = {candidate: worst_share(corners, limits) for candidate, corners in results.items()}
+    scores = {candidate: score for candidate, score in scores.items() if score is not None}
     if not scores:
         raise ControlError("no second-stage candidate gave both delays at every corner tried")
     return min(scores, key=lambda candidate: (scores[candidate], candidate[0], candidate[1])), scores
@@ -613,81 +641,72 @@ def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     return legs
 
 
-def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None,
+def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None, buffer="geometric_mean",
                  power_limit=POWER_SIZING_MAX):
     corners = spec.limits.corners
-    by_name = {corner.name: corner for corner in corners}
-    limits = {"rise": spec.limits.row("delay_rise").max * 1e-9, "fall": spec.limits.row("delay_fall").max * 1e-9}
     slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
     avt = pelgrom(spec.kit)
 
-    # the core runs at twice the sink unit, which halves its resistor and the settling time
     reference = size_reference(corners, nmos, UNIT, REFERENCE_RATIO, CORE_CURRENT, resistor_runs)
-    unit_at = {corner.name: reference.at(corner.name) * UNIT_CURRENT / CORE_CURRENT for corner in corners}
     core_fingers = round(CORE_CURRENT / UNIT_CURRENT)
+    unit_at = {corner.name: reference.at(corner.name) * UNIT_CURRENT / CORE_CURRENT
+               * sink_ratio(nmos[corner.name], reference.at(corner.name), diode=BIAS_UNIT.times(core_fingers))
+               for corner in corners}
     tail_units = max(1, round(spec["bias.tail"] / UNIT_CURRENT))
 
     # input stage, then the follower sink from the pair gate with the follower at its clip level
-    inputs = input_stage(corners, nmos, pmos, avt, 5 * UNIT_CURRENT, spec["bias.tail"])
-    clip, gaps = size_clip(nmos, corners, inputs["follower"], {name: 5 * unit for name, unit in unit_at.items()},
-                           CLIPS)
+    inputs = input_stage(corners, nmos, pmos, avt, 5, spec["bias.tail"])
+    load_at = {name: LOAD_FOLLOWER_UNITS * unit for name, unit in unit_at.items()}
+    clip, gaps = size_clip(nmos, corners, inputs["follower_load"], load_at, CLIPS)
     gate = steered_gate(nmos["ss_cold"], gaps["ss_cold"][1], inputs["pair"], tail_units * unit_at["ss_cold"])
     follower_units, needed = follower_sink_units(gate, slopes["fall"], unit_at["ss_cold"])
-    inputs = input_stage(corners, nmos, pmos, avt, follower_units * UNIT_CURRENT, spec["bias.tail"])
-    clip, gaps = size_clip(nmos, corners, inputs["follower"],
-                           {name: follower_units * unit for name, unit in unit_at.items()}, CLIPS)
+    inputs = input_stage(corners, nmos, pmos, avt, follower_units, spec["bias.tail"])
+    clip, gaps = size_clip(nmos, corners, inputs["follower_load"], load_at, CLIPS)
 
-    lows = {name: first_stage_low(nmos[name], gaps[name][1], tail_units * unit_at[name], inputs["pair"])
-            for name in ("ss_cold", "fs")}
-
-    # buffer: each device moves the switch gate by half the supply in a small share of the rising limit
-    buffer_um = {}
-    for device, table, corner in (("buffer_nmos", nmos, "ss_cold"), ("buffer_pmos", pmos, "fs")):
-        vdd = by_name[corner].vdd
-        gate_load = switch.nearest(pmos[corner], "cgg", vgs=vdd / 2, vds=vdd / 2)
-        drive = table[corner].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
-        buffer_um[device] = buffer_width(gate_load, vdd / 2, drive, BUFFER_SHARE * limits["rise"])
-    buffer_cap = {}
-    for name in ("ss_cold", "fs"):
-        vdd = by_name[name].vdd
-        buffer_cap[name] = sum(table[name].lookup("cgg", vgs=vdd / 2, vds=vdd / 2, l=BUFFER_L_UM * 1e-6,
-                                                  finger_w=1e-6) * buffer_um[device]
-                               for table, device in ((nmos, "buffer_nmos"), (pmos, "buffer_pmos")))
-
-    stage_corners = [by_name["ss_cold"], by_name["fs"]]
-    for sink_units in range(1, MAX_SINK_UNITS + 1):
-        fixed = {name: sink_units * unit_at[name] for name in ("ss_cold", "fs")}
-        stage = second_stage(pmos, stage_corners, lows, fixed, buffer_cap, limits)
-        if stage["kind"] == "fixed":
-            break
-    stage["sink_units"] = sink_units
-    stage["low_v"] = lows
-    stage["rule_fingers"], stage["rule_sink_units"] = stage["fingers"], sink_units
+    # second stage at the replica's current density: the replica finger carries a unit less the injection
+    sink_units, fingers = stage_candidates([DEFAULT_SINK_UNITS])[0]
     if stage_choice is not None:
-        # a choice made from simulated candidates replaces the bound rule's sink and width
         sink_units, fingers = stage_choice
-        if not (1 <= sink_units <= MAX_SINK_UNITS and fingers >= 2):
-            raise ControlError(f"second-stage choice {stage_choice!r} is outside 1 to {MAX_SINK_UNITS} sink "
-                               f"units and two or more fingers")
-        stage.update(kind="fixed", sink_units=sink_units, fingers=fingers,
-                     w_um=round(fingers * STAGE_FINGER_UM, 4), chosen_by="simulation")
+        if (sink_units, fingers) not in stage_candidates(SINK_OPTIONS):
+            raise ControlError(f"second-stage choice {stage_choice!r} is not one of "
+                               f"{stage_candidates(SINK_OPTIONS)}")
+    stage_device = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, fingers)
+    stage_finger = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, 1)
+    injection_share = (INJECTION.w_um / INJECTION.l_um) / (REFERENCE_PMOS.w_um / REFERENCE_PMOS.l_um)
+    levels = {}
+    for corner in corners:
+        unit = unit_at[corner.name]
+        injection = injection_share * reference.at(corner.name)
+        levels[corner.name] = clamp_levels(nmos[corner.name], pmos[corner.name], corner, stage_finger,
+                                           unit - injection, unit, injection, tail_units * unit)
+    closest = check_clamps(levels)
+    stage = {"kind": "fixed", "sink_units": sink_units, "fingers": fingers, "w_um": stage_device.w_um,
+             "chosen_by": "rule" if stage_choice is None else "simulation", "levels": levels,
+             "closest_corner": closest}
+
+    if buffer == "geometric_mean":
+        buffers = geometric_buffer(stage_device, switch)
+    elif buffer == "small":
+        buffers = dict(SMALL_BUFFER)
+    else:
+        raise ControlError(f"unknown buffer '{buffer}', expected geometric_mean or small")
+    stage["buffer"] = buffer
 
     load = inputs["load"]
     devices = {
         "unit": UNIT, "multiplied": UNIT.times(REFERENCE_RATIO), "reference_pmos": REFERENCE_PMOS,
         "startup_inject": STARTUP_INJECT, "startup_pullup": STARTUP_PULLUP, "startup_bias": STARTUP_BIAS,
-        "follower": inputs["follower"], "pair": inputs["pair"], "load": load,
-        "bias_unit": BIAS_UNIT, "bias_diode": BIAS_UNIT.times(core_fingers),
+        "follower": inputs["follower"], "follower_load": inputs["follower_load"], "pair": inputs["pair"],
+        "load": load, "bias_unit": BIAS_UNIT, "bias_diode": BIAS_UNIT.times(core_fingers),
         "tail_sink": BIAS_UNIT.times(tail_units),
         "follower_sink": BIAS_UNIT.times(follower_units), "fixed_sink": BIAS_UNIT.times(sink_units),
-        "stage": Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, stage["fingers"]),
-        "stage_sense": STAGE_SENSE, "sink_diode": SINK_DIODE, "sink_mirror": SINK_DIODE.times(SINK_RATIO),
-        "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, buffer_um["buffer_pmos"], 1),
-        "buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, buffer_um["buffer_nmos"], 1),
+        "stage": stage_device, "stage_replica": stage_finger, "clamp": CLAMP, "clamp_copy": CLAMP_COPY,
+        "injection": INJECTION, "low_clamp": LOW_CLAMP, "low_copy": LOW_COPY, **buffers,
         # the vrep clip diode also carries its sink, so it is widened to the same current density
         "clip": clip, "clip_sink": BIAS_UNIT.times(CLIP_SINK_UNITS),
         "clip_rep": Device(clip.device, clip.l_um, clip.finger_w_um,
-                           round(clip.fingers * (follower_units + CLIP_SINK_UNITS) / follower_units)),
+                           round(clip.fingers * (follower_units + CLIP_SINK_UNITS) / LOAD_FOLLOWER_UNITS)),
+        "follower_load_sink": BIAS_UNIT.times(LOAD_FOLLOWER_UNITS),
         "leg_switch": LEG_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS, "leg_pass_nmos": LEG_PASS_NMOS,
         "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
@@ -698,7 +717,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
     sigma = inputs["sigma"]
     legs = size_legs(nmos, corners, inputs, delays, slopes, sigma)
     for leg in ("early_on", "early_off"):
-        devices[leg] = Device("sg13_lv_pmos", load.l_um, load.finger_w_um, legs[leg]["fingers"])
+        devices[leg] = LEG_FINGER.times(legs[leg]["fingers"])
 
     tau, capacitance, resistance, low, high = rc_filter(legs["early_on"]["held_mv"] * 1e-3, slopes["fall"],
                                                         spec["slopes.burst_width"])
@@ -706,27 +725,26 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
     filter_ = {"tau_ns": tau * 1e9, "capacitance_ff": capacitance * 1e15, "resistance_mohm": resistance / 1e6,
                "side_um": FILTER_SIDE_UM, "w_um": RESISTOR_WIDTH_UM, "rhigh_um": round(resistance / rhigh_per_um, 1)}
 
-    # power in the worse state at every corner
-    sense_ratio = (STAGE_SENSE.w_um / STAGE_SENSE.l_um) / (load.w_um / load.l_um)
+    # power in the worse state at every corner; the replica branch is one unit, its injection included
     branches = {}
     for corner in corners:
         unit = unit_at[corner.name]
-        common = (3 * core_fingers + 2 * follower_units + tail_units + CLIP_SINK_UNITS) * unit
-        open_state = common + (sense_ratio * tail_units * unit if stage["kind"] == "class_ab" else 0.0)
-        closed_state = common + sink_units * unit
-        branches[corner.name] = {"reference": 3 * core_fingers * unit,
-                                 "followers": (2 * follower_units + CLIP_SINK_UNITS) * unit,
-                                 "tail": tail_units * unit, "second_stage": max(open_state, closed_state) - common}
+        branches[corner.name] = {"reference": 3 * reference.at(corner.name),
+                                 "followers": (follower_units + LOAD_FOLLOWER_UNITS + CLIP_SINK_UNITS) * unit,
+                                 "tail": tail_units * unit, "replica": unit,
+                                 "second_stage": sink_units * unit}
     off_devices = [devices[name] for name in ("buffer_pmos", "buffer_nmos", "stage")] + \
         [LOGIC_PMOS, LOGIC_NMOS] * LOGIC_GATES
     leak = {corner.name: leakage(nmos[corner.name], pmos[corner.name], off_devices, corner.vdd) for corner in corners}
-    names = ("reference", "followers", "tail", "second_stage")
+    names = ("reference", "followers", "tail", "replica", "second_stage")
     power, worst = power_sum({name: {corner: branches[corner][name] for corner in branches} for name in names},
                              leak, {corner.name: corner.vdd for corner in corners}, power_limit)
 
-    units = {"tail": tail_units, "follower": follower_units, "fixed_sink": sink_units, "clip_sink": CLIP_SINK_UNITS,
-             "clip_gap_mv": {name: gap * 1e3 for name, (gap, _) in gaps.items()},
-             "follower_needed_na": needed * 1e9, "pair_gate_ff": gate * 1e15}
+    units = {"tail": tail_units, "follower": follower_units, "follower_load": LOAD_FOLLOWER_UNITS,
+             "fixed_sink": sink_units,
+             "clip_sink": CLIP_SINK_UNITS, "clip_gap_mv": {name: gap * 1e3 for name, (gap, _) in gaps.items()},
+             "follower_needed_na": needed * 1e9, "pair_gate_ff": gate * 1e15,
+             "unit_na": {name: current * 1e9 for name, current in unit_at.items()}}
     return ControlSize(reference=reference, inputs=inputs, devices=devices, units=units, second_stage=stage,
                        filter=filter_, legs=legs, power=power, power_corner=worst, branches=branches,
                        rc_bounds=(low, high))
@@ -738,23 +756,23 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     """Edge delays of the baseline comparator from a charge model of its three nodes."""
     name = corner.name
     vdd = corner.vdd
-    unit = size.reference.at(name) * UNIT_CURRENT / CORE_CURRENT
+    unit = size.units["unit_na"][name] * 1e-9
     tail = size.units["tail"] * unit
     sink = size.units["fixed_sink"] * unit
     inputs, devices = size.inputs, size.devices
-    level = headroom(nmos[name], pmos[name], corner, inputs["follower"], inputs["pair"], inputs["load"],
-                     size.units["follower"] * unit, tail)
+    level = headroom(nmos[name], pmos[name], corner, inputs["follower_load"], inputs["pair"], inputs["load"],
+                     LOAD_FOLLOWER_UNITS * unit, tail)
     stage, load = devices["stage"], inputs["load"]
+    clamps = size.second_stage["levels"][name]
 
     def cap(table, mos, vgs, vds, quantity):
         return mos.nearest(table, quantity, vgs=vgs, vds=vds)
 
-    diode_vsg = vdd - level.drain_v
-    # the second stage's drain capacitance counts ten times, a rough Miller gain at its threshold;
-    # a disabled early-off leg leaves the first-stage output through its drain switch
-    first = (cap(pmos[name], stage, diode_vsg, vdd / 2, "cgg")
-             + 10 * cap(pmos[name], stage, diode_vsg, vdd / 2, "cgd")
-             + cap(pmos[name], load, diode_vsg, diode_vsg, "cgd") + WIRING_F)
+    trip_vsg = vdd - clamps["trip_v"]
+    # the second stage's drain capacitance counts ten times, a rough Miller gain at its threshold
+    first = (cap(pmos[name], stage, trip_vsg, vdd / 2, "cgg")
+             + 10 * cap(pmos[name], stage, trip_vsg, vdd / 2, "cgd")
+             + cap(pmos[name], load, vdd - level.drain_v, vdd - level.drain_v, "cgd") + WIRING_F)
     out = (cap(nmos[name], devices["buffer_nmos"], vdd / 2, vdd / 2, "cgg")
            + cap(pmos[name], devices["buffer_pmos"], vdd / 2, vdd / 2, "cgg")
            + cap(pmos[name], stage, 0.0, vdd / 2, "cgd") + WIRING_F)
@@ -762,23 +780,24 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     gain = inputs["follower_gain"]
     gm_pair = nmos[name].lookup("gm", l=inputs["pair"].l_um * 1e-6, finger_w=inputs["pair"].finger_w_um * 1e-6,
                                 fingers=inputs["pair"].fingers, **pair_point(nmos[name], pmos[name], corner,
-                                                                             inputs["follower"], inputs["pair"], load,
-                                                                             size.units["follower"] * unit,
+                                                                             inputs["follower_load"], inputs["pair"],
+                                                                             load, LOAD_FOLLOWER_UNITS * unit,
                                                                              tail)[0])
     # three n UT of differential steer the pair, n UT being ID over gm
     steer = 3 * (tail / 2) / gm_pair / gain
-    clip_v, _ = clip_levels(nmos[name], corner, inputs["follower"], devices["clip"], size.units["follower"] * unit)
-    low = first_stage_low(nmos[name], clip_v, tail, inputs["pair"])
-    pull_up = pmos[name].lookup("id", vgs=vdd - low, vds=vdd / 2, l=STAGE_L_UM * 1e-6,
+    # the stage pulls up with its gate at the low clamp level and its well on its gate
+    pull_up = pmos[name].lookup("id", vgs=vdd - clamps["closed_v"], vds=vdd / 2,
+                                vsb=-min(vdd - clamps["closed_v"], 0.6), l=STAGE_L_UM * 1e-6,
                                 finger_w=STAGE_FINGER_UM * 1e-6, fingers=stage.fingers)
-    drive_n = nmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
-    drive_p = pmos[name].lookup("id", vgs=vdd, vds=vdd / 2, l=BUFFER_L_UM * 1e-6, finger_w=1e-6)
-    rise = (steer / slopes["rise"] + first * (vdd - level.drain_v) / tail
+
+    def drive(table, mos):
+        return mos.nearest(table, "id", vgs=vdd, vds=vdd / 2)
+    rise = (steer / slopes["rise"] + first * clamps["spacing_open_v"] / (tail / 2)
             + out * vdd / 2 / max(pull_up - sink, 1e-12)
-            + switch_gate * vdd / 2 / (drive_n * devices["buffer_nmos"].w_um))
-    swing = level.drain_v - low
-    fall = (steer / slopes["fall"] + math.sqrt(2 * first * swing / (gm_pair * gain * slopes["fall"]))
-            + out * vdd / 2 / sink + switch_gate * vdd / 2 / (drive_p * devices["buffer_pmos"].w_um))
+            + switch_gate * vdd / 2 / drive(nmos[name], devices["buffer_nmos"]))
+    fall = (steer / slopes["fall"]
+            + math.sqrt(2 * first * clamps["spacing_closed_v"] / (gm_pair * gain * slopes["fall"]))
+            + out * vdd / 2 / sink + switch_gate * vdd / 2 / drive(pmos[name], devices["buffer_pmos"]))
     return {"rise": rise, "fall": fall}
 
 
@@ -796,7 +815,7 @@ def compensated(size, baseline, slopes, overdrive):
 
 def reference_deck(netlist_path, corner, kit_lines):
     return "\n".join([f"* reference at {corner.name}", *kit_lines, f".include {netlist_path}",
-                      f"vsup vload 0 {corner.vdd:g}", "xref vload 0 nbias reference", ".control", "op",
+                      f"vsup vload 0 {corner.vdd:g}", "xref vload 0 nbias pgate reference", ".control", "op",
                       "print @n.xref.xmn1.nsg13_lv_nmos[ids]", ".endc", ".end"]) + "\n"
 
 

@@ -18,16 +18,23 @@ QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
 DERIVED = ("gm_id",)
 INTENSIVE = ("vth", "gm_id")
 LOG_QUANTITIES = ("id", "gm", "gds", "gmb")
+CURRENT_FLOOR = 1e-24
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F",
          "vth": "V", "gm_id": "1/V"}
 
 VGS = np.round(np.arange(121) * 0.01, 2)
 VDS = np.array([0.05, 0.2, 0.5, 0.7])
-VSB = {"sg13_lv_nmos": np.array([0.0, 0.2, 0.4, 0.6]), "sg13_lv_pmos": np.array([0.0])}
-LENGTHS = np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0]) * 1e-6
+# pmos biases are magnitudes: the deck puts the well vsb above the source, so a negative vsb
+# is forward body bias
+VSB = {"sg13_lv_nmos": np.array([0.0, 0.2, 0.4, 0.6]),
+       "sg13_lv_pmos": np.array([-0.6, -0.5, -0.4, -0.3, -0.2, -0.1, 0.0])}
+# the nmos grid reaches the 10 um of the bias sinks and followers; a 10 um pmos sweep with forward
+# body bias hung ngspice at ss_cold, and no pmos of the cells is that long
+LENGTHS = {"sg13_lv_nmos": np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0, 10.0]) * 1e-6,
+           "sg13_lv_pmos": np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0]) * 1e-6}
 FINGER_WIDTHS = np.array([0.3, 1.0, 4.0]) * 1e-6
 SIMULATED_FINGERS = 2
-FORMAT = 1
+FORMAT = 2
 
 AXES = ("vgs", "vds", "vsb", "l", "finger_w")
 AXIS_UNITS = {"vgs": "V", "vds": "V", "vsb": "V", "l": "m", "finger_w": "m"}
@@ -136,11 +143,11 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
 
     tasks = [(device, corner, l_index, w_index)
              for device in devices for corner in selected
-             for l_index in range(len(LENGTHS)) for w_index in range(len(FINGER_WIDTHS))]
+             for l_index in range(len(LENGTHS[device])) for w_index in range(len(FINGER_WIDTHS))]
     results = {}
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(_sweep, device, corner, LENGTHS[l_index], FINGER_WIDTHS[w_index],
+        futures = {pool.submit(_sweep, device, corner, LENGTHS[device][l_index], FINGER_WIDTHS[w_index],
                                runs): (device, corner.name, l_index, w_index)
                    for device, corner, l_index, w_index in tasks}
         try:
@@ -153,9 +160,9 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
     written = []
     for device in devices:
         for corner in selected:
-            shape = (len(FINGER_WIDTHS), len(LENGTHS), len(VSB[device]), len(VDS), len(VGS))
+            shape = (len(FINGER_WIDTHS), len(LENGTHS[device]), len(VSB[device]), len(VDS), len(VGS))
             arrays = {name: np.empty(shape) for name in QUANTITIES}
-            for l_index in range(len(LENGTHS)):
+            for l_index in range(len(LENGTHS[device])):
                 for w_index in range(len(FINGER_WIDTHS)):
                     sweep = results[(device, corner.name, l_index, w_index)]
                     for name in QUANTITIES:
@@ -166,7 +173,7 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
                 partial, format=np.array(FORMAT), device=np.array(device),
                 corner=np.array(corner.name), process=np.array(corner.process),
                 temp=np.array(corner.temp), kit=np.array(limits.kit),
-                kit_version=np.array(version), vgs=VGS, vds=VDS, vsb=VSB[device], l=LENGTHS,
+                kit_version=np.array(version), vgs=VGS, vds=VDS, vsb=VSB[device], l=LENGTHS[device],
                 finger_w=FINGER_WIDTHS, **arrays)
             os.replace(partial, path)
             written.append(path)
@@ -233,17 +240,24 @@ class Table:
         key = (quantity, finger)
         if key not in self._interpolators:
             values = self.data[quantity][finger]
-            logarithmic = quantity in LOG_QUANTITIES and bool(np.all(values > 0))
-            if logarithmic:
+            transform = None
+            if quantity in LOG_QUANTITIES and np.all(values > 0):
+                transform = "log"
                 values = np.log(values)
+            elif quantity == "id":
+                # a forward-biased pmos drain junction can outrun the off-state channel current, so
+                # id turns negative at the hot corners; asinh over a floor far below any current
+                # interpolates like log on either side and still passes through zero
+                transform = "asinh"
+                values = np.arcsinh(values / CURRENT_FLOOR)
 
-            # a one-point axis (pmos vsb) is dropped, the range check pins it
+            # a one-point axis is dropped, the range check pins it
             order = ("l", "vsb", "vds", "vgs")
             keep = [axis for axis in order if len(self.axes[axis]) > 1]
             values = values.reshape([len(self.axes[axis]) for axis in order if axis in keep])
             points = [np.log(self.axes[axis]) if axis == "l" else self.axes[axis] for axis in keep]
             interpolator = RegularGridInterpolator(points, values, method="linear")
-            self._interpolators[key] = (interpolator, keep, logarithmic)
+            self._interpolators[key] = (interpolator, keep, transform)
         return self._interpolators[key]
 
     def _per_finger(self, quantity, vgs, vds, vsb, l, finger_w):
@@ -258,11 +272,13 @@ class Table:
                        "vds": self._check("vds", np.asarray(vds, dtype=float)),
                        "vsb": self._check("vsb", np.asarray(vsb, dtype=float)),
                        "l": np.log(self._check("l", np.asarray(l, dtype=float)))}
-        interpolator, keep, logarithmic = self._interpolator(quantity, finger)
+        interpolator, keep, transform = self._interpolator(quantity, finger)
         arrays = np.broadcast_arrays(*(coordinates[axis] for axis in keep))
         result = interpolator(np.stack([array.ravel() for array in arrays], axis=-1))
-        if logarithmic:
+        if transform == "log":
             result = np.exp(result)
+        elif transform == "asinh":
+            result = CURRENT_FLOOR * np.sinh(result)
         result = result.reshape(arrays[0].shape)
         return float(result) if result.ndim == 0 else result
 

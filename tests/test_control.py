@@ -1,8 +1,10 @@
+import json
 import math
+import re
 
 import pytest
 
-from kauri_gate import control, gmid, kit
+from kauri_gate import bench, control, gmid
 from kauri_gate.device import Device, DeviceError
 from kauri_gate.spec import load_limits, load_spec
 
@@ -88,42 +90,83 @@ def test_power_missing_or_negative_branch_fails():
         control.power_sum({"tail": {"tt": -1e-9}}, {"tt": 0.0}, supply)
 
 
-# second stage and buffer
+# second stage, buffer and first-stage clamps
 
-def test_stage_bounds_that_overlap_give_the_geometric_mean():
-    # the fall allows (2 + 8 + 1 w) fF x 0.35 V / 30 nA up to 200 ns, so w up to 7.14 um
-    lower, upper = control.stage_bounds(100e-9, 30e-9, 1e-15, 8e-15, 2e-15, 0.35, 80e-9, 200e-9)
-    assert lower is not None and upper == pytest.approx(7.14, rel=0.01)
-    assert lower < upper
-    kind, width = control.choose_stage(lower, upper)
-    assert kind == "fixed"
-    assert width == pytest.approx(math.sqrt(lower * upper))
-
-
-def test_stage_bounds_that_do_not_overlap_switch_to_class_ab():
-    # a weak pull-up and a weak sink, as at ss_cold with a fixed 23 nA sink: the rise needs 5.84 um
-    # by hand and the fall allows 1.22 um
-    lower, upper = control.stage_bounds(20e-9, 23e-9, 1.5e-15, 6e-15, 4e-15, 0.35, 70e-9, 180e-9)
-    assert lower == pytest.approx(5.84, rel=0.01)
-    assert upper == pytest.approx(1.22, rel=0.01)
-    assert control.choose_stage(lower, upper) == ("class_ab", None)
+def test_geometric_buffer_by_hand():
+    stage = Device("sg13_lv_pmos", 0.2, 0.3, 4)
+    switch = Device("sg13_lv_pmos", 0.5, 4.0, 3)
+    # sqrt(1.2 um x 12 um) = 3.79 um, one finger, pmos at 0.3 um for its leakage
+    buffers = control.geometric_buffer(stage, switch)
+    assert buffers["buffer_nmos"].w_um == pytest.approx(3.79)
+    assert buffers["buffer_pmos"].w_um == pytest.approx(3.79)
+    assert buffers["buffer_pmos"].l_um == pytest.approx(0.3)
+    assert buffers["buffer_nmos"].l_um == pytest.approx(0.13)
+    # four times the switch, twice the buffer, in two fingers
+    wide = control.geometric_buffer(stage, switch.times(4))
+    assert wide["buffer_nmos"].w_um == pytest.approx(7.59, abs=0.01)
+    assert wide["buffer_nmos"].fingers == 2
 
 
-def test_stage_bounds_refuse_a_zero_sink():
+def test_stage_candidates_keep_the_replica_density():
+    assert control.stage_candidates([3, 1, 2]) == [(1, 2), (2, 4), (3, 6)]
     with pytest.raises(control.ControlError):
-        control.stage_bounds(100e-9, 0.0, 1e-15, 8e-15, 2e-15, 0.35, 80e-9, 200e-9)
+        control.stage_candidates([0, 2])
+    with pytest.raises(control.ControlError):
+        control.stage_candidates([])
 
 
-def test_buffer_width_by_hand():
-    # 70 fF moved by 0.35 V at 20 uA/um within 4 ns needs 0.306 um, rounded up to the grid
-    assert control.buffer_width(70e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.31)
-    # twice the load needs twice the width, a small load the smallest finger
-    assert control.buffer_width(140e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.62)
-    assert control.buffer_width(10e-15, 0.35, 20e-6, 4e-9) == pytest.approx(0.3)
-    with pytest.raises(control.ControlError):
-        control.buffer_width(0.0, 0.35, 20e-6, 4e-9)
-    with pytest.raises(control.ControlError):
-        control.buffer_width(70e-15, 0.35, 20e-6, -4e-9)
+def levels(open_v, closed_v, gate_v=0.2):
+    return {"trip_v": 0.45, "gate_v": gate_v, "rest_v": 0.45 + open_v, "closed_v": 0.45 - closed_v,
+            "spacing_open_v": open_v, "spacing_closed_v": closed_v}
+
+
+def test_clamp_spacing_just_past_each_bound_is_refused():
+    low, high = control.SPACING
+    for open_v, closed_v in ((high + 1e-3, 0.1), (0.1, high + 1e-3), (low - 1e-3, 0.1), (0.1, low - 1e-3)):
+        with pytest.raises(control.ControlError, match="from its trip"):
+            control.check_clamps({"tt": levels(open_v, closed_v)})
+    assert control.check_clamps({"tt": levels(high - 1e-3, low + 1e-3)}) == "tt"
+    with pytest.raises(control.ControlError, match="below ground"):
+        control.check_clamps({"tt": levels(0.1, 0.1, gate_v=-1e-3)})
+
+
+def test_clamp_closest_corner_in_both_orders():
+    points = {"tt": levels(0.12, 0.10), "ss_cold": levels(0.09, 0.11)}
+    assert control.check_clamps(points) == "ss_cold"
+    assert control.check_clamps(dict(reversed(list(points.items())))) == "ss_cold"
+    with pytest.raises(control.ControlError, match="no corner"):
+        control.check_clamps({})
+
+
+def test_garbled_clamp_inputs_fail():
+    table = corners()["tt"]
+    nmos, pmos = gmid.load("sg13_lv_nmos", "tt"), gmid.load("sg13_lv_pmos", "tt")
+    finger = Device("sg13_lv_pmos", 0.2, 0.3, 1)
+    with pytest.raises(control.ControlError, match="positive"):
+        control.clamp_levels(nmos, pmos, table, finger, -5e-9, 10e-9, 5e-9, 70e-9)
+    with pytest.raises(control.ControlError, match="positive"):
+        control.clamp_levels(nmos, pmos, table, finger, 5e-9, 10e-9, 5e-9, 0.0)
+    with pytest.raises(control.ControlError, match="follower sink"):
+        control.input_stage([table], {"tt": nmos}, {"tt": pmos}, control.pelgrom(), 0, 70e-9)
+
+
+def test_replica_current_moves_the_trip_level():
+    # twice the replica current lowers the trip level by n UT ln 2, about 25 mV, which the level
+    # test against the netlist below resolves
+    table = corners()["tt"]
+    nmos, pmos = gmid.load("sg13_lv_nmos", "tt"), gmid.load("sg13_lv_pmos", "tt")
+    finger = Device("sg13_lv_pmos", 0.2, 0.3, 1)
+    one = control.clamp_levels(nmos, pmos, table, finger, 5e-9, 10e-9, 5e-9, 70e-9)
+    two = control.clamp_levels(nmos, pmos, table, finger, 10e-9, 10e-9, 5e-9, 70e-9)
+    assert 0.015 < one["trip_v"] - two["trip_v"] < 0.04
+
+
+def test_stage_vsg_sees_its_forward_body_bias():
+    pmos = gmid.load("sg13_lv_pmos", "tt")
+    finger = Device("sg13_lv_pmos", 0.2, 0.3, 1)
+    forward = control.stage_vsg(pmos, 5e-9, finger)
+    plain = control.stage_vsg(pmos, 5e-9, finger, body_on_gate=False)
+    assert forward < plain - 0.02
 
 
 # follower clip
@@ -296,7 +339,7 @@ def test_reference_current_against_simulation(tmp_path):
                                        control.CORE_CURRENT, tmp_path / "resistors")
     # 20 nA by construction: n UT ln 4 over the chosen resistor
     predicted = control.reference_current(reference.slope["tt"], 27.0, reference.ratio, reference.resistance)
-    assert predicted == pytest.approx(20e-9, rel=1e-6)
+    assert predicted == pytest.approx(10e-9, rel=1e-6)
     assert reference.share == 0.0
     assert 1.2 < reference.slope["tt"] < 1.4
     spec = load_spec(ROOT / "specs" / "sg13g2_0v7.toml")
@@ -328,16 +371,9 @@ def test_compensated_delays_by_hand():
     assert late["on_error_mv"] == pytest.approx(620.0)
 
 
-# second stage chosen from simulated candidates
+# buffer chosen from simulated delays
 
 LIMITS_S = {"rise": 80e-9, "fall": 200e-9}
-
-
-def test_stage_candidates_around_the_rule():
-    assert control.stage_candidates(3, 8) == [(2, 2), (2, 4), (2, 8), (3, 2), (3, 4), (3, 8)]
-    assert control.stage_candidates(1, 2) == [(1, 2)]
-    with pytest.raises(control.ControlError):
-        control.stage_candidates(0, 8)
 
 
 def test_stage_choice_takes_the_smallest_worst_share_in_both_orders():
@@ -363,3 +399,62 @@ def test_stage_choice_skips_a_candidate_without_figures_and_fails_with_none():
     assert choice == (2, 4) and (2, 2) not in scores
     with pytest.raises(control.ControlError, match="no second-stage candidate"):
         control.choose_stage_by_delay({(2, 2): {"ss_cold": None}, (3, 4): {}}, LIMITS_S)
+
+
+# clamp levels and follower offset against the built netlist
+
+def built_control():
+    path = ROOT / "build" / "views" / "control.spice"
+    assert path.is_file(), "build/views/control.spice is missing, make builds it"
+    return path
+
+
+def bench_figures(name, netlist, corner, run_dir, figures):
+    return bench.run(ROOT / "benches" / f"{name}.sp", [netlist, ROOT / "build" / "views" / "switch.spice"],
+                     corner, run_dir, figures)
+
+
+def test_clamp_levels_against_the_netlist(tmp_path):
+    record = json.loads((ROOT / "build" / "sizing.json").read_text())["control"]
+    predicted = record["second_stage"]["levels"]["ss_cold"]
+    corner = corners()["ss_cold"]
+    simulated = bench_figures("levels", built_control(), corner, tmp_path, ["rest_v", "closed_v", "trip_v"])
+    # a replica at twice its current would move the trip level by about 25 mV
+    assert simulated["trip_v"] == pytest.approx(predicted["trip_v"], abs=0.012)
+    assert simulated["rest_v"] == pytest.approx(predicted["rest_v"], abs=0.012)
+    assert simulated["closed_v"] == pytest.approx(predicted["closed_v"], abs=0.012)
+
+
+def test_follower_offset_against_the_offset_bench(tmp_path):
+    # the vload follower at twice its current, its fingers unchanged: the bench's offset moves by
+    # the predicted difference of the two follower gate-source voltages, about -28 mV at tt
+    record = json.loads((ROOT / "build" / "sizing.json").read_text())["control"]
+    devices, units = record["devices"], record["units"]
+    corner = corners()["tt"]
+    nmos = gmid.load("sg13_lv_nmos", "tt")
+    follower = Device(**{key: devices["follower"][key] for key in ("device", "l_um", "finger_w_um", "fingers")})
+    load = Device(**{key: devices["follower_load"][key] for key in ("device", "l_um", "finger_w_um", "fingers")})
+    unit = units["unit_na"]["tt"] * 1e-9
+    rep_current = units["follower"] * unit
+    load_current = units["follower_load"] * unit
+    shift = (control.follower_offset(nmos, corner, follower, load, rep_current, 2 * load_current)
+             - control.follower_offset(nmos, corner, follower, load, rep_current, load_current))
+    assert shift < -0.01
+    text = built_control().read_text()
+    doubled, count = re.subn(r"^(XT3 shifted_load nbias vss vss sg13_lv_nmos) w=0\.600u (l=\S+) ng=2$",
+                             r"\1 w=1.200u \2 ng=4", text, flags=re.M)
+    assert count == 1
+    path = tmp_path / "doubled.spice"
+    path.write_text(doubled)
+    base = bench_figures("offset", built_control(), corner, tmp_path / "base", ["offset_mv"])["offset_mv"]
+    moved = bench_figures("offset", path, corner, tmp_path / "doubled", ["offset_mv"])["offset_mv"]
+    # the doubled current also lowers the vload clip node, so the bench reads about 5 mV more; half or
+    # twice the shift is still told apart
+    assert (moved - base) * 1e-3 == pytest.approx(shift, abs=7e-3)
+
+
+def test_garbled_follower_offset_inputs_fail():
+    nmos = gmid.load("sg13_lv_nmos", "tt")
+    finger = Device("sg13_lv_nmos", 10.0, 0.3, 1)
+    with pytest.raises(control.ControlError, match="positive"):
+        control.follower_offset(nmos, corners()["tt"], finger.times(3), finger, 30e-9, 0.0)

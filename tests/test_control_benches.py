@@ -37,6 +37,12 @@ def test_quiescent_takes_the_larger_state_in_both_orders(tmp_path, roff, ron, of
     assert figures["power_nw"] == pytest.approx(140, rel=1e-3)
 
 
+def test_quiescent_gives_no_figure_when_the_switch_never_closes(tmp_path):
+    standin = stand_in(tmp_path, offset="2", early_on="2", early_off="2")
+    with pytest.raises(kit.SimulationError, match="power_nw"):
+        run("quiescent", ["off_nw", "on_nw", "power_nw"], tmp_path, standin)
+
+
 @pytest.mark.parametrize("offset", [5, -5])
 def test_offset_keeps_its_sign(tmp_path, offset):
     figures = run("offset", ["offset_mv"], tmp_path, stand_in(tmp_path, offset=f"{offset}m"))

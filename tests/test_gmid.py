@@ -23,13 +23,18 @@ def pmos_ss():
     return gmid.load("sg13_lv_pmos", "ss_cold", directory=TABLES)
 
 
+@pytest.fixture(scope="module")
+def pmos_hot():
+    return gmid.load("sg13_lv_pmos", "ff_hot", directory=TABLES)
+
+
 def operating_point(run_dir, device, corner, finger_w, fingers, l, vgs, vds, vsb=0.0):
     # source lifted off ground so that the bias does not follow the table sweep
     corner = LIMITS.corner(corner)
     if device == "sg13_lv_nmos":
         source, bulk, gate, drain, sign = 0.3, 0.3 - vsb, 0.3 + vgs, 0.3 + vds, -1
     else:
-        source, bulk, gate, drain, sign = 0.9, 0.9, 0.9 - vgs, 0.9 - vds, 1
+        source, bulk, gate, drain, sign = 0.9, 0.9 + vsb, 0.9 - vgs, 0.9 - vds, 1
     instance = f"@n.xm.n{device}"
     deck = f"""* direct operating point
 {kit.mos_library_line(corner.process)}
@@ -44,11 +49,12 @@ pre_set num_threads=1
 op
 let id = {sign} * i(vd)
 let gm = {instance}[gm]
-print id gm
+let gmb = {instance}[gmb]
+print id gm gmb
 .endc
 .end
 """
-    return kit.parse_figures(kit.run_ngspice(deck, run_dir), ["id", "gm"])
+    return kit.parse_figures(kit.run_ngspice(deck, run_dir), ["id", "gm", "gmb"])
 
 
 def assert_close(value, reference, tolerance=0.02):
@@ -68,6 +74,25 @@ def test_pmos_lookup_holds_magnitudes(tmp_path, pmos_ss):
     assert direct["id"] > 0
     assert_close(pmos_ss.lookup("id", fingers=6, **bias), direct["id"])
     assert_close(pmos_ss.lookup("gm", fingers=6, **bias), direct["gm"])
+
+
+def test_pmos_forward_body_bias(tmp_path, pmos_ss):
+    bias = dict(vgs=0.437, vds=0.5, vsb=-0.3, l=0.5 * UM, finger_w=UM)
+    direct = operating_point(tmp_path, "sg13_lv_pmos", "ss_cold", fingers=4, **bias)
+    assert direct["id"] > 2 * pmos_ss.lookup("id", fingers=4, **dict(bias, vsb=0.0))
+    assert_close(pmos_ss.lookup("id", fingers=4, **bias), direct["id"])
+    assert_close(pmos_ss.lookup("gm", fingers=4, **bias), direct["gm"])
+    assert_close(pmos_ss.lookup("gmb", fingers=4, **bias), direct["gmb"])
+
+
+def test_pmos_forward_bias_through_negative_drain_current(tmp_path, pmos_hot):
+    # the forward-biased drain junction turns the table's off-state id negative at this
+    # corner; the subthreshold lookup between body-bias points has to stay logarithmic
+    bias = dict(vgs=0.233, vds=0.5, vsb=-0.05, l=UM, finger_w=4 * UM)
+    assert pmos_hot.data["id"].min() < 0
+    direct = operating_point(tmp_path, "sg13_lv_pmos", "ff_hot", fingers=4, **bias)
+    assert_close(pmos_hot.lookup("id", fingers=4, **bias), direct["id"])
+    assert_close(pmos_hot.lookup("gmb", fingers=4, **bias), direct["gmb"])
 
 
 def test_scaling_by_finger_count(tmp_path, nmos_tt):
@@ -112,7 +137,7 @@ def test_vgs_for_inverts_lookup(nmos_tt):
     ("vgs", 1.25, "vgs = 1.25 V"),
     ("vsb", 0.65, "vsb = 0.65 V"),
     ("vds", 0.01, "vds = 0.01 V"),
-    ("l", 6 * UM, "l = 6 um"),
+    ("l", 12 * UM, "l = 12 um"),
     ("finger_w", 0.5 * UM, "finger_w = 0.5 um"),
 ])
 def test_lookup_outside_grid_is_refused(nmos_tt, axis, value, text):
@@ -122,9 +147,13 @@ def test_lookup_outside_grid_is_refused(nmos_tt, axis, value, text):
         nmos_tt.lookup("id", **bias)
 
 
-def test_pmos_has_no_body_bias(pmos_ss):
-    with pytest.raises(gmid.TableError, match="vsb = 0.2 V"):
-        pmos_ss.lookup("id", vgs=0.5, vds=0.2, vsb=0.2, l=0.3 * UM, finger_w=UM)
+@pytest.mark.parametrize("vsb, text", [
+    (-0.65, r"vsb = -0.65 V is outside the table grid \(-0.6 V to 0 V\)"),
+    (0.2, r"vsb = 0.2 V is outside the table grid \(-0.6 V to 0 V\)"),
+])
+def test_pmos_body_bias_outside_grid_is_refused(pmos_ss, vsb, text):
+    with pytest.raises(gmid.TableError, match=text):
+        pmos_ss.lookup("id", vgs=0.5, vds=0.2, vsb=vsb, l=0.3 * UM, finger_w=UM)
 
 
 def test_missing_table(tmp_path):
@@ -151,6 +180,15 @@ def test_garbled_tables(tmp_path):
     np.savez(tmp_path / "sg13_lv_nmos_ff_hot.npz", **content)
     with pytest.raises(gmid.TableError, match="'gds' is missing"):
         gmid.load("sg13_lv_nmos", "ff_hot", directory=tmp_path)
+
+
+def test_old_format_is_refused(tmp_path):
+    with np.load(TABLES / "sg13_lv_pmos_tt.npz") as archive:
+        content = {name: archive[name] for name in archive.files}
+    content["format"] = np.array(gmid.FORMAT - 1)
+    np.savez(tmp_path / "sg13_lv_pmos_tt.npz", **content)
+    with pytest.raises(gmid.TableError, match=f"has format {gmid.FORMAT - 1}, expected {gmid.FORMAT}"):
+        gmid.load("sg13_lv_pmos", "tt", directory=tmp_path)
 
 
 def test_tables_record_corner_and_kit():
