@@ -213,17 +213,17 @@ tool's netlist afterwards.
      - The falling delay is 203 ns at ss_cold. The 20 nA follower sinks slew the vrep follower output at 0.43 mV/ns, and the two-unit sink pulls the second-stage output slowly through its last 0.3 V. Doubling the follower sinks gives 186.5 ns but 274.8 nW at ff_hot.
      - high
      - A class AB second-stage sink, and a follower sink boosted only while vrep falls.
-     - Open. The tool's netlist keeps 30 nA followers by the sink rule and reads 231 ns at ss_cold. A class AB sink from the diode side was tried (attempt 12 in the control cell's Unmet rows) and did not help the rise.
+     - Met on the schematic with the first-stage clamps of the next change: the falling delay is 119 to 171 ns over the five corners in the tool's run of 2026-12-23, with 30 nA on the vrep follower and the fixed two-unit sink. A class AB sink from the diode side was tried twice (attempt 12 in the control cell's History and attempt 3 in its Buffer section) and did not help the rise.
    * - C3
      - The 0.3/0.13 um PMOS pass switches of the leg gates have only about 0.36 V of VSG at the diode level at ss_cold. The enabled leg's gate is still 65 mV above the diode node 0.95 us after enabling, so the leg carries about a tenth of its current (arithmetic) and the trip bench's off error at ss_cold is -100 mV.
      - high
      - Switch the legs at their sources with the full supply as drive and leave their gates on the diode node, if the rising delay allows it.
-     - The pass switches are now transmission gates of 1/0.13 um PMOS and NMOS. On the tool's netlist the trip bench at ss_cold read a falling delay of 135 ns and an off error of -81 mV, against 227 ns and -100 mV with the 0.3 um PMOS pass switch (runs of 2026-12-23, before the tail was raised to 60 nA). The source switching was not taken, because with the gates on the diode node the rise doubled (attempt 9 in the control cell's Unmet rows).
+     - The pass switches are now transmission gates of 1/0.13 um PMOS and NMOS. On the tool's netlist the trip bench at ss_cold read a falling delay of 135 ns and an off error of -81 mV, against 227 ns and -100 mV with the 0.3 um PMOS pass switch (runs of 2026-12-23, before the tail was raised to 60 nA). The source switching was not taken, because with the gates on the diode node the rise doubled (attempt 9 in the control cell's History).
    * - C4
      - 231.0 nW at ff_hot with the switch closed leaves about 27 nA at 0.7 V for the supply-good detector and the leg arming, and the 60 nA reference takes about 29 % of the total.
      - medium
      - A 2 x 10 nA core with a 10 nA bias diode, and no static clip sink.
-     - Open, with review case C4 of the cell as built. The tool's netlist reads 231.4 nW at ff_hot.
+     - The core now runs at 10 nA with a 10 nA bias diode, and the clip sink stays because the offset needs it (control cell, Follower clip). The tool's netlist reads 223.7 nW at ff_hot with the switch closed (tool's run of 2026-12-23), and the rest of the case stays open with review case C4 of the cell as built.
    * - C5
      - When a leg is enabled, its gate (up to about 190 fF, arithmetic) is dumped from vload onto the diode node, which jumps by 83 to 124 mV. At ff_hot, with vrep resting 70 mV below vload, the switch closes again 166 ns after opening and stays closed for 106 ns.
      - medium

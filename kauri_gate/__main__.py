@@ -204,8 +204,7 @@ def choose_buffer(spec, nmos, pmos, build, jobs, switch_device, views, record):
         edges = ", ".join(f"{name} rise {value['rise'] * 1e9:.0f} ns fall {value['fall'] * 1e9:.0f} ns"
                           if value else f"{name} no figure" for name, value in found[buffer].items())
         print(f"control: {buffer} buffer, worst delay over its limit {shown} ({edges})")
-    meets = scores["geometric_mean"] is not None and scores["geometric_mean"] <= 1.0
-    return "geometric_mean" if meets else "small"
+    return control.pick_buffer(scores)
 
 
 def describe_control(size, stream=sys.stdout):

@@ -375,8 +375,8 @@ LOW_CLAMP = Device("sg13_lv_nmos", 0.5, 0.3, 1)
 LOW_COPY = Device("sg13_lv_nmos", 0.5, 0.3, 2)
 SPACING = (0.05, 0.15)
 SINK_VDS = 0.3
-# the vload follower runs at the vrep follower's current density; one unit read 17 mV of offset at
-# 3 sigma of 40 samples against the 15 mV limit, two units 13 mV
+# the vload follower runs at the vrep follower's current density; at one unit 40 samples read 17 mV
+# of offset at 3 sigma against the 15 mV limit, at two units 14 mV
 LOAD_FOLLOWER_UNITS = 2
 FOLLOWER_FINGERS = (Device("sg13_lv_nmos", 5.0, 0.3, 1), Device("sg13_lv_nmos", 10.0, 0.3, 1),
                     Device("sg13_lv_nmos", 5.0, 1.0, 1))
@@ -609,6 +609,18 @@ def worst_share(corners, limits):
     if not corners or any(value is None for value in corners.values()):
         return None
     return max(max(edges["rise"] / limits["rise"], edges["fall"] / limits["fall"]) for edges in corners.values())
+
+
+def pick_buffer(scores):
+    """The geometric-mean buffer where its worst delay share is within its limits, else the small one."""
+    if "geometric_mean" not in scores or "small" not in scores:
+        raise ControlError(f"buffer scores {sorted(scores)!r} lack the geometric-mean or the small buffer")
+    geometric = scores["geometric_mean"]
+    if geometric is not None and geometric <= 1.0:
+        return "geometric_mean"
+    if scores["small"] is None:
+        raise ControlError("neither buffer gave both delays at every corner tried")
+    return "small"
 
 
 def choose_stage_by_delay(results, limits):

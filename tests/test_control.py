@@ -107,6 +107,34 @@ def test_geometric_buffer_by_hand():
     assert wide["buffer_nmos"].fingers == 2
 
 
+def test_geometric_buffer_refuses_a_zero_width():
+    stage = Device("sg13_lv_pmos", 0.2, 0.3, 4)
+
+    class Empty:
+        w_um = 0.0
+    with pytest.raises(control.ControlError, match="positive"):
+        control.geometric_buffer(stage, Empty)
+
+
+def test_buffer_pick_just_past_the_limits():
+    assert control.pick_buffer({"geometric_mean": 1.0, "small": 0.5}) == "geometric_mean"
+    assert control.pick_buffer({"geometric_mean": 1.001, "small": 0.5}) == "small"
+    assert control.pick_buffer({"geometric_mean": None, "small": 1.3}) == "small"
+    with pytest.raises(control.ControlError, match="neither"):
+        control.pick_buffer({"geometric_mean": 2.0, "small": None})
+    with pytest.raises(control.ControlError, match="lack"):
+        control.pick_buffer({"small": 0.5})
+
+
+def test_worst_share_in_both_orders_and_without_a_figure():
+    corners_ = {"ss_cold": {"rise": 60e-9, "fall": 190e-9}, "fs": {"rise": 78e-9, "fall": 100e-9}}
+    # 78 / 80 against 190 / 200
+    assert control.worst_share(corners_, LIMITS_S) == pytest.approx(0.975)
+    assert control.worst_share(dict(reversed(list(corners_.items()))), LIMITS_S) == pytest.approx(0.975)
+    assert control.worst_share({"ss_cold": None, "fs": corners_["fs"]}, LIMITS_S) is None
+    assert control.worst_share({}, LIMITS_S) is None
+
+
 def test_stage_candidates_keep_the_replica_density():
     assert control.stage_candidates([3, 1, 2]) == [(1, 2), (2, 4), (3, 6)]
     with pytest.raises(control.ControlError):
