@@ -244,3 +244,65 @@ tool's netlist afterwards.
      - low
      - Restore the plan's follower and mirror areas, and rename the instance.
      - The tool's rule leaves the followers 2.5 UT. The clip diodes are XD1 and XD2 in the tool's template. The vrep clip diode is widened for its sink current, which removed 1.0 mV of systematic offset, and 40 samples then read 13.75 mV at 3 sigma (signoff sim on 2026-12-23). The follower and mirror areas are unchanged.
+
+Review of the clamped comparator
+--------------------------------
+
+The change that clamps the first stage (both clamps with their trip replica, the second stage with
+its well on its gate, the 10 nA reference core, the vload follower at two units, a 70 nA tail and
+the buffer's departure from the geometric mean) was written up as a change to the plan, with the
+sized values and the branch currents of the tool's run, and given with the specification's limits
+to a fresh reviewer on 2026-12-23. The reviewer built its own stand-in netlist from those sizes
+(with its own guesses for the reference core and the leg switches) and ran it on the kit models in a
+scratch folder. The stand-in drew 198 nA at tt and 322 nA at ff_hot with the switch closed, rose in
+48 to 68 ns and fell in 99 to 152 ns, close to the tool's netlist. Its figures come from those runs
+unless marked as arithmetic, and the state column says what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - 1
+     - At ss_cold the rising delay grew by about 3.2 ns per fF added on the first-stage output (68.1, 84.4 and 99.9 ns with 0, 5 and 10 fF). The tool's worst rise is 75.7 ns, so about 1.3 fF uses up the margin, and the n-wells of the second stage and of the open-state clamp sit on that node with no junction capacitance in the kit's schematic models.
+     - high
+     - A smaller open-state spacing (a 1.2/0.5 um clamp gave 66 to 78 mV and a rise of 63.2 ns at ss_cold), a wiring allowance on the node in the sizing, and the extracted cell.
+     - Open, listed in the pending list. The smaller spacing was not taken, because the clamp's subthreshold current at the trip sets the systematic offset: with the clamp at two fingers the 40-sample offset read 15.1 mV at 3 sigma (scratch run of 2026-12-23). The extracted control cell will decide it.
+   * - 2
+     - From the figures given, 223.7 nW simulated at ff_hot leaves about 1.9 nA under the 225 nW sizing bound. The 2 nA supply-good detector alone reaches 225.1 nW (arithmetic), and the tool's sum reads 7.3 nW under the simulation.
+     - high
+     - A tool sum that matches the simulated closed state, and current reserved for the detector, the arming and the rest hysteresis.
+     - Open, with the bias budget in the pending list. The tool's sum now reads the sink copies from the tables, and the remaining gap is the reference itself at ff_hot (15 nA simulated against 13.1 nA predicted).
+   * - 3
+     - A mean of -1.1 mV and 13.2 mV at 3 sigma leave 0.7 mV of offset margin, and 40 samples carry about 11 % of standard error on sigma, about 1.5 mV on the 3 sigma figure.
+     - medium
+     - More seeds, and an 8/2 um mirror if needed.
+     - The committed netlist reads 13.7 mV (signoff sim, 2026-12-23). The row is met with 1.3 mV of margin, and other seeds are a score for the characterisation target.
+   * - 4
+     - A sweep of vrep at ff_hot drew up to 613 nW near the trip, over 250 nW across 1.4 mV of vrep, 558 nA of it in the buffer at mid-rail.
+     - medium
+     - The rest hysteresis element of R26.
+     - Open, with case C6 of the previous review in the pending list, for the leg arming.
+   * - 5
+     - The small buffer's 0.3/0.13 um PMOS breaks the plan's 0.3 um minimum. At 0.3 um its leakage at ff_hot fell from 1.19 to 0.39 nA and the mid-rail current from 558 to 456 nA, with the fall at ss_cold unchanged.
+     - low
+     - Keep the PMOS at 0.3 um.
+     - Taken. The tool's run of 2026-12-23 then read a rise of 75.7 ns and a fall of 173.5 ns at ss_cold.
+   * - 6
+     - clamp_gate sits at 81 mV at ss_cold and 72 mV at the crossing, under the 4 UT that the replica's sink needs, and at vload = 0.6 V the replica current falls from 4.0 to 1.6 nA at ss_cold.
+     - low
+     - A 4 UT check on the sink at every corner and at the release level.
+     - Open, listed in the pending list, for the supply-good detector, whose release level sets the lowest vload.
+
+The reviewer also found these not to be faults on its stand-in. The forward-biased second-stage well
+passes 39 pA at ff_hot. With vrep at 1.32 V the clip holds the tail and the closed-state clamp carries
+it, and with vrep at 0 V the open-state clamp takes half the tail. Decisions stay correct down to
+0.48 V of supply at ss_cold and at the crossing. The reference started from 5 us, 100 us and 1 ms
+ramps. Enabling the early-off leg moved the first-stage output towards the trip without moving the
+gate. The follower meets the slew rule at ss_cold unless its output picks up more than about 6 fF of
+wiring. It also noted that the follower's gate load on vrep is 110 to 114 fF with vrep clamped, so the
+replica's C_OR must be derived again from the built cell.

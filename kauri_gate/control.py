@@ -366,7 +366,7 @@ DEFAULT_SINK_UNITS = 2
 BUFFER_L_UM = 0.13
 GEOMETRIC_PMOS_L_UM = 0.3
 SMALL_BUFFER = {"buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, 0.3, 1),
-                "buffer_pmos": Device("sg13_lv_pmos", BUFFER_L_UM, 0.3, 1)}
+                "buffer_pmos": Device("sg13_lv_pmos", GEOMETRIC_PMOS_L_UM, 0.3, 1)}
 # first-stage clamps and their trip replica
 INJECTION = Device("sg13_lv_pmos", 4.0, 0.5, 1)
 CLAMP = Device("sg13_lv_pmos", 0.5, 0.3, 1)
