@@ -169,7 +169,7 @@ The changed plan of the control cell (the reference core at 20 nA with a separat
      - The follower sink is sized from 17.5 fF of pair gate, but with vrep at 1.32 V the vrep-side device is in triode and the run gives 82 fF at tt and 86 fF at ss_cold, so the rule needs 82 nA at ss_cold against 20.6 nA built. At ss_cold the fall takes 743 ns from 1.32 V against 443 ns from 0.8 V.
      - high
      - Read the capacitance at the clamp level, or limit how far the vrep follower output can rise so that the pair stays saturated.
-     - Open. Reading 82 fF would make the follower sinks alone exceed the power bound, so the limit on the follower output is the path. Listed with second review case 4.
+     - The limit on the follower output was taken: each follower drains into a clip node, and the delay bench falls from 1.32 V. With the first-stage clamps the falling delay is 119 to 171 ns over the five corners on the schematic (tool's run of 2026-12-23), so second review case 4 left the pending list, and the extracted delay_fall row holds it from here.
    * - C4
      - At ff_hot with the switch closed the cell draws 210.5 nW, and the bias spread is 1.48 and 0.72 (tail sink 1.54 and 0.68) against the 1.31 and 0.77 that the resistor alone gives. About 14.5 nW is left for the supply-good detector and the leg arming (arithmetic).
      - medium
