@@ -463,12 +463,12 @@ def steered_gate(nmos_ss, clip_v, pair, tail_current):
                           finger_w=pair.finger_w_um * 1e-6, fingers=pair.fingers)
 
 
-def stage_vsg(table, current, mos, vds=None, body_on_gate=True):
+def stage_vsg(table, current, mos, body_on_gate=True):
     """Source-gate voltage of a PMOS carrying current. With its well on its gate the body is
     forward-biased by that same voltage."""
     def step(vsg):
         vsg = min(max(vsg, 0.05), 0.6)
-        return table.vgs_for("id", current, vds=vsg if vds is None else vds, vsb=-vsg if body_on_gate else 0.0,
+        return table.vgs_for("id", current, vds=vsg, vsb=-vsg if body_on_gate else 0.0,
                              l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
     return _settle(step, 0.3)
 
@@ -478,8 +478,8 @@ def clamp_levels(nmos, pmos, corner, stage_finger, replica_current, unit_current
     """First-stage levels set by the trip replica: the trip level, where one stage finger carries the
     replica current with its well on its gate, the rest level while the switch is open, where the
     clamp carries half the tail into the tail node, and the low level while the switch is closed,
-    where the low clamp carries the tail. Clamp and copy are read at zero body bias, because both
-    sources sit near the trip level."""
+    where the low clamp carries the tail. The open-state clamp and its copy have their wells on their
+    sources, so both are read at zero body bias."""
     if min(replica_current, unit_current, injection_current, tail_current) <= 0:
         raise ControlError("clamp levels need positive replica, unit, injection and tail currents")
     vdd = corner.vdd
