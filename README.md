@@ -43,12 +43,12 @@ All packages named by the plan are served and used as they are. laygo2 imports P
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone of commit e0689ff with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run printed SIGNOFF OPEN, and both control faults (input_pair_half_width and startup_open) were caught. On the control schematic the quiescent row (98.8 to 231.7 nW), the offset row (13.75 mV at 3 sigma of 40 samples) and the gating row (1 in every sample at tt, ss_cold and ff_hot) were met, while the rising delay (65.9 to 142.5 ns) was met at ff_hot only and the falling delay (142.4 to 230.1 ns) missed at ss_cold.
+The times below are from one run of `.ci/run` on a clean clone of commit 74fbe53 with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all three faults (switch_quarter_width, input_pair_half_width and startup_open) were caught. On the control schematic all five rows were met: quiescent power 91.9 to 223.1 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.5 to 75.5 ns and falling delay 127.4 to 173.0 ns.
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| Virtual environment | 30 s |
-| Device tables, sizing (switch, rectifier, control with its second-stage candidates and short benches), netlists and layouts | 320 s |
-| Tests (111) | 48 s |
-| signoff run, of which 1169 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) and 437 s for the three faults | about 1620 s |
-| Whole run | 1975 s |
+| Virtual environment | 31 s |
+| Device tables, sizing (switch, rectifier, control with its two buffer candidates and short benches), netlists and layouts | 240 s |
+| Tests (124) | 48 s |
+| signoff run, of which 1057 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) and 473 s for the three faults | about 1530 s |
+| Whole run | 1851 s |
