@@ -361,7 +361,6 @@ LOGIC_NMOS = Device("sg13_lv_nmos", 0.13, 0.3, 1)
 STAGE_FINGER_UM = 0.3
 STAGE_L_UM = 0.2
 STAGE_FINGERS_PER_UNIT = 2
-SINK_OPTIONS = (1, 2, 3)
 DEFAULT_SINK_UNITS = 2
 BUFFER_L_UM = 0.13
 GEOMETRIC_PMOS_L_UM = 0.3
@@ -623,16 +622,6 @@ def pick_buffer(scores):
     return "small"
 
 
-def choose_stage_by_delay(results, limits):
-    """results: (sink units, fingers) to {corner: {"rise": s, "fall": s}} or None where the bench
-    printed nothing. Picks the smallest worst delay as a share of its limit, then the smaller sink."""
-    scores = {candidate: worst_share(corners, limits) for candidate, corners in results.items()}
-    scores = {candidate: score for candidate, score in scores.items() if score is not None}
-    if not scores:
-        raise ControlError("no second-stage candidate gave both delays at every corner tried")
-    return min(scores, key=lambda candidate: (scores[candidate], candidate[0], candidate[1])), scores
-
-
 def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     """Early-on and early-off extensions from the baseline delays, capped at the worst corner."""
     sides = leg_sides(output_high_above=True, inversions=1, switch_closes_low=True)
@@ -653,7 +642,7 @@ def size_legs(nmos, corners, inputs, delays, slopes, sigma):
     return legs
 
 
-def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_choice=None, buffer="geometric_mean",
+def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="geometric_mean",
                  power_limit=POWER_SIZING_MAX):
     corners = spec.limits.corners
     slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
@@ -677,11 +666,6 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
 
     # second stage at the replica's current density: the replica finger carries a unit less the injection
     sink_units, fingers = stage_candidates([DEFAULT_SINK_UNITS])[0]
-    if stage_choice is not None:
-        sink_units, fingers = stage_choice
-        if (sink_units, fingers) not in stage_candidates(SINK_OPTIONS):
-            raise ControlError(f"second-stage choice {stage_choice!r} is not one of "
-                               f"{stage_candidates(SINK_OPTIONS)}")
     stage_device = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, fingers)
     stage_finger = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, 1)
     injection_share = (INJECTION.w_um / INJECTION.l_um) / (REFERENCE_PMOS.w_um / REFERENCE_PMOS.l_um)
@@ -693,7 +677,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, stage_cho
                                            unit - injection, unit, injection, tail_units * unit)
     closest = check_clamps(levels)
     stage = {"kind": "fixed", "sink_units": sink_units, "fingers": fingers, "w_um": stage_device.w_um,
-             "chosen_by": "rule" if stage_choice is None else "simulation", "levels": levels,
+             "levels": levels,
              "closest_corner": closest}
 
     if buffer == "geometric_mean":

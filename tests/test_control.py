@@ -116,6 +116,9 @@ def test_geometric_buffer_refuses_a_zero_width():
         control.geometric_buffer(stage, Empty)
 
 
+LIMITS_S = {"rise": 80e-9, "fall": 200e-9}
+
+
 def test_buffer_pick_just_past_the_limits():
     assert control.pick_buffer({"geometric_mean": 1.0, "small": 0.5}) == "geometric_mean"
     assert control.pick_buffer({"geometric_mean": 1.001, "small": 0.5}) == "small"
@@ -397,36 +400,6 @@ def test_compensated_delays_by_hand():
     # a baseline longer than the ramp to the clamp level reads the clamp overdrive
     late = control.compensated(Size, {"rise": 400e-9, "fall": 100e-9}, slopes, 0.62)
     assert late["on_error_mv"] == pytest.approx(620.0)
-
-
-# buffer chosen from simulated delays
-
-LIMITS_S = {"rise": 80e-9, "fall": 200e-9}
-
-
-def test_stage_choice_takes_the_smallest_worst_share_in_both_orders():
-    fast_rise = {"ss_cold": {"rise": 100e-9, "fall": 150e-9}, "fs": {"rise": 90e-9, "fall": 120e-9}}
-    slow_fall = {"ss_cold": {"rise": 90e-9, "fall": 300e-9}, "fs": {"rise": 85e-9, "fall": 120e-9}}
-    results = {(2, 4): fast_rise, (3, 8): slow_fall}
-    # worst shares: 1.25 (rise at ss_cold) against 1.5 (fall at ss_cold)
-    choice, scores = control.choose_stage_by_delay(results, LIMITS_S)
-    assert choice == (2, 4) and scores[(2, 4)] == pytest.approx(1.25)
-    again, _ = control.choose_stage_by_delay(dict(reversed(list(results.items()))), LIMITS_S)
-    assert again == (2, 4)
-
-
-def test_stage_choice_breaks_ties_with_the_smaller_sink():
-    same = {"ss_cold": {"rise": 80e-9, "fall": 100e-9}}
-    choice, _ = control.choose_stage_by_delay({(3, 2): same, (2, 6): same}, LIMITS_S)
-    assert choice == (2, 6)
-
-
-def test_stage_choice_skips_a_candidate_without_figures_and_fails_with_none():
-    good = {"ss_cold": {"rise": 120e-9, "fall": 150e-9}}
-    choice, scores = control.choose_stage_by_delay({(2, 2): {"ss_cold": None}, (2, 4): good}, LIMITS_S)
-    assert choice == (2, 4) and (2, 2) not in scores
-    with pytest.raises(control.ControlError, match="no second-stage candidate"):
-        control.choose_stage_by_delay({(2, 2): {"ss_cold": None}, (3, 4): {}}, LIMITS_S)
 
 
 # clamp levels and follower offset against the built netlist
