@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan of the front end was reviewed against the specification for ordinary operation, for limits and mode changes, and for budgets. Each finding below gives the failing case, its severity, the change made to the plan, and the test or run that covers it. A run that does not exist yet is named with the part that will build it, and that part is open in the pending list of the sign-off configuration.
+The architecture plan of the front end was reviewed against the specification for ordinary operation, for limits and mode changes, and for budgets. Each finding below gives the failing case, its severity, the change made to the plan, and the test or run that covers it. A run that does not exist yet is named with the part that will build it, and that part is open in the pending list of the sign-off configuration. R1 to R19 come from the reviews of the plan, R20 to R25 from the measurements of the first control cell, and R26 to R32 from the review of the changes made for R20 to R25 (the plan's design review, sections of the same names).
 
 Findings on the plan
 --------------------
@@ -29,7 +29,7 @@ Findings on the plan
      - The rising-edge leg placed by the paper's device name gives ordinary hysteresis in this inversion chain, and its ratio taken from the mirror's gm/ID gives about 127 mV instead of 51 mV, so the gating loop oscillates.
      - high
      - Legs named early-on and early-off and placed from the chain of inversions, k from the pair's large-signal current ratio, each offset capped at 60 mV with 3 sigma, RC time constant at least 1.5 times the early-on offset over 0.6 mV/ns.
-     - Trip bench in the tool's predicted-versus-simulated table and a tool test of the leg side for both polarities. The gating row is met at ff_hot and unmet at tt on the schematic, and listed.
+     - Tool test of the leg side for both polarities, the legs bench (static trip of each leg, 40 samples at every corner, rows early_on_trip and early_off_trip), the compensated-delay rows and the early_on_reversed fault. The gating row is met at tt, ss_cold and ff_hot with 40 samples on the schematic.
    * - R4
      - At ss_cold no second-stage PMOS width meets both delay rows: the rising edge needs 4.2 um or more, the falling edge allows 2 um at most.
      - high
@@ -99,7 +99,7 @@ Findings on the plan
      - Slope-armed legs are never armed by any bench, so a reversed early-off leg passes every row.
      - high
      - The trip bench runs at the specified slopes with prot_en high and reports the switching errors and compensated delays with their signs.
-     - The trip bench runs in the tool's predicted-versus-simulated table. The project rows on the compensated delays are not written yet and are listed.
+     - The trip bench runs in sign-off with the legs off and then on, and the project rows compensated_rise and compensated_fall hold each compensated delay to its prediction at every corner. The fault early_on_reversed must fail compensated_rise. A scratch build with the early-off leg reversed read fall errors of +93 to +129 ns against the 60 ns bound (control reference page, Proteresis).
    * - R18
      - The replica's 4.9 GHz ripple on vrep has slopes over 2000 times the arming threshold, so a slope detector stays armed at rest.
      - high
@@ -110,6 +110,71 @@ Findings on the plan
      - medium
      - Every bias current is sized at ss_cold and paid for at ff_hot, and each arming option is costed before the choice.
      - quiescent_power row at ff_hot, delay_fall row at ss_cold and the tool's power sum, which scales every branch by the reference spread at each corner. The arming options are not costed yet.
+   * - R20
+     - At ss_cold the first-stage output rests at vload with the switch open and must fall about 0.4 V to the second-stage trip, which took 108 of the 143 ns rising delay.
+     - high
+     - A clamp PMOS from the first-stage output to the tail, its gate set by a replica of the second-stage trip, and a closed-state clamp below the trip.
+     - delay_rise and delay_fall at every corner on the schematic, the levels bench in the tool's table (trip level within 15 mV of its prediction) and a tool test of the clamp levels against the netlist at ss_cold. The crossing of mos_ss with res and cap bcs at -20 C was run once as a scratch run (control reference page), and the crossings study is open in the pending list.
+   * - R21
+     - 93 mV of 4.9 GHz ripple on vrep raises the vrep follower's output by 3.2 mV.
+     - low
+     - None in the circuit; the 3 mV counts in the offset budget.
+     - Hold bench with the replica's ripple added (leg arming, a later part, not built yet).
+   * - R22
+     - With vrep resting at the trip point the second-stage output sits mid-rail and the buffer draws up to 858 nW at ff_hot.
+     - high
+     - A small positive hysteresis at rest, so the output stays at a rail, and the hold bench's power figure.
+     - Hold bench power at every corner (leg arming, a later part, not built yet). Listed in the pending list as project:review:midrail_crowbar.
+   * - R23
+     - A leg of 1/1 um fingers enabled near the trip dumps its gate charge on the diode node and re-closes the switch at ff_hot with vrep 70 mV below vload.
+     - medium
+     - Legs of 0.5/0.5 um fingers, a quarter of the gate area for the same W/L, and as few fingers as the offset cap allows.
+     - gating_yield at tt, ss_cold and ff_hot with 40 samples, and the trip bench's single switching on each ramp at every corner. The gating bench with its last hold moved to vload - 70 mV decided correctly at all five corners without mismatch (control reference page, Proteresis). Hold bench with the arming (a later part, not built yet).
+   * - R24
+     - The first-stage clamp with the first cell's currents drew 234 to 240 nW at ff_hot, over the 225 nW sizing bound.
+     - medium
+     - The vload follower runs at the vrep follower's current density, and the reference core at 10 nA.
+     - quiescent_power row at ff_hot on the schematic, and the tool's power sum with its test just past 225 nW.
+   * - R25
+     - 7 us windows read a variant 30 % low at ss_cold because nbias was still charging.
+     - medium
+     - Each state is held until the bias net has settled (15 us open, 5 us closed).
+     - quiescent_power row, with the holds in the bench.
+   * - R26
+     - The hold bench's rests lie outside the 1 mV in which the second stage is mid-rail, and nothing gives the rest its hysteresis once both legs are disarmed.
+     - high
+     - A small hysteresis element enabled while both legs are disarmed, and a hold rest that the circuit finds for itself.
+     - Hold bench rest at every corner with power_nw at most 250 nW and the second-stage output within 10 % of a rail (leg arming, a later part, not built yet).
+   * - R27
+     - With the geometric-mean buffer about 2 nA remain at ff_hot for the arming.
+     - high
+     - Buffer PMOS at 0.3 um or more, every arming gate in the power sum, and current won back from the reference.
+     - quiescent_power row at ff_hot and the power-sum test. The geometric-mean buffer is not kept (pending row project:sizer:buffer_geometric_mean), and the current for the arming is listed as project:review:bias_budget (leg arming, a later part).
+   * - R28
+     - PMOS tables at zero body bias put a body-driven second stage's VSG 35 to 60 mV wrong.
+     - medium
+     - A forward body-bias axis on the PMOS tables (0 to 0.6 V) and the trip replica in its own n-well.
+     - tests/test_gmid.py (lookup at forward bias against a direct operating point, refused outside the grid), the tool test of the clamp levels against the netlist at ss_cold, and the levels rows of the tool's table at every corner.
+   * - R29
+     - The geometric-mean buffer needs a class AB sink, which a fixed-sink trip replica cannot copy.
+     - high
+     - A class AB second stage with a whole-stage trip replica, keeping the geometric-mean buffer.
+     - Not taken: the class AB attempt fell in up to 250 ns (control reference page, Buffer). The tool simulates both buffers at ss_cold and fs and keeps the small one, with its test just past the limits; listed as project:sizer:buffer_geometric_mean.
+   * - R30
+     - Under the 60 mV cap the compensated rise cannot reach half the baseline.
+     - medium
+     - The compensated-delay rows hold each simulated compensated delay to its prediction within a tolerance that a reversed leg breaks.
+     - Project rows compensated_rise (10 ns) and compensated_fall (60 ns) at every corner on the schematic, and the early_on_reversed fault, which must fail compensated_rise.
+   * - R31
+     - The coldstart bench never shows where the supply-good detector releases.
+     - low
+     - A supply bench that ramps vload up and down with vrep below, and prints the release and re-engage levels.
+     - Supply bench rows (supply-good detector, a later part, not built yet), listed as project:control:supply_good.
+   * - R32
+     - Neither arming option fits the current that the budget leaves.
+     - high
+     - Win the current back from the reference, and count any sense path in C_OR and the arming's sinks in the bias settling.
+     - Hold bench and gating row with the arming in place, quiescent row at ff_hot and the extracted vrep load (leg arming and layout, later parts, not built yet).
 
 Cases from the second review
 ----------------------------
@@ -228,7 +293,7 @@ tool's netlist afterwards.
      - When a leg is enabled, its gate (up to about 190 fF, arithmetic) is dumped from vload onto the diode node, which jumps by 83 to 124 mV. At ff_hot, with vrep resting 70 mV below vload, the switch closes again 166 ns after opening and stays closed for 106 ns.
      - medium
      - Source switching as in C3, or a disabled leg's gate held at a replica of the diode level.
-     - Open, listed in the pending list. The hold bench, which would catch it, is not built.
+     - Legs of as few 0.5/0.5 um fingers as the cap allows, now five each (1.25 um2 of gate). The gating bench with its last hold moved to vload - 70 mV decided correctly at all five corners without mismatch, with the gate at least 0.695 V over the hold (scratch run on the tool's build of 2026-12-23, control reference page, Proteresis). The hold bench, which rests vrep in the band, is a later part, so the case stays listed in the pending list.
    * - C6
      - With vrep resting at the static trip and the legs disarmed, the second-stage output stays mid-rail over a few millivolts of input and the small buffer conducts from rail to rail: up to 858 nW at ff_hot and 229 nW at tt.
      - medium
@@ -238,7 +303,7 @@ tool's netlist afterwards.
      - Both legs are 11 fingers, and the static trips with one leg forced on reach +61 to +74 mV for the early-off leg, over the 60 mV cap. A disabled leg and its pass switches leak about 3.3 nA into the diode node at ff_hot, most of the -2.7 mV systematic offset there.
      - medium
      - Size the two legs apart from their own baseline delays and check the capped offsets on the trip bench.
-     - Open, listed in the pending list. Both legs are held at the cap, 48.6 mV, so the tool builds equal legs.
+     - Taken. Each leg has the most fingers whose predicted trip stays within 60 mV less the offset row's 15 mV at every corner, and the tool takes a finger off a leg whose simulated static trip passes that bound. The sign-off rows early_on_trip and early_off_trip hold each trip with 40 samples at every corner. Disabled, the legs move the static trip by 0.46 mV at ff_hot and by 0.02 mV or less elsewhere (legs bench on the tool's build with and without the leg fingers, scratch run of 2026-12-23).
    * - C8
      - The clip nodes leave the followers 60 to 106 mV of drain-source voltage, under the 4 UT that the plan asks of the pair. The offset with 40 mismatch samples was 13.7 mV at 3 sigma against 15 mV. The scratch netlist named two instances XC2 in one subcircuit.
      - low

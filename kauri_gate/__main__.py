@@ -14,7 +14,9 @@ CELLS = ("switch", "rectifier", "control")
 BUFFER_CORNERS = ("ss_cold", "fs")
 CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["offset_mv"],
                    "delay": ["rise_ns", "fall_ns"],
-                   "trip": ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"],
+                   "trip": ["base_rise_ns", "base_fall_ns", "on_error_mv", "off_error_mv", "rise_ns", "fall_ns",
+                            "rise_error_ns", "fall_error_ns"],
+                   "legs": ["on_trip_mv", "off_trip_mv", "idle_trip_mv"],
                    "gating": ["decision_ok", "gate_high_min_v", "gate_low_max_v"],
                    "levels": ["rest_v", "closed_v", "trip_v", "swing_v"]}
 
@@ -105,7 +107,7 @@ def control_bench(name, views, corner, build, tag=""):
     netlists = [views / "control.spice", views / "switch.spice"]
     try:
         return bench.run(f"benches/{name}.sp", netlists, corner, build / "runs" / name / tag / corner.name,
-                         CONTROL_FIGURES[name])
+                         CONTROL_FIGURES[name], views=views)
     except kit.SimulationError as error:
         return str(error)
 
@@ -138,15 +140,17 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
     stored = record.get("control", {}).get("baseline_ns")
     delays = None
     missing = []
+    trim = None
     if not simulate and stored:
-        # a rebuild without simulation keeps the legs of the stored baseline
+        # a rebuild without simulation keeps the legs of the stored baseline and their trims
         delays = {name: {edge: value * 1e-9 for edge, value in edges.items()} for name, edges in stored.items()}
         missing = record["control"].get("baseline_missing", [])
+        trim = record["control"].get("legs_trimmed")
     buffer = record.get("control", {}).get("second_stage", {}).get("buffer", "geometric_mean")
     if simulate:
         buffer = choose_buffer(spec, nmos, pmos, build, jobs, switch_device, views, record)
     size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
-                                buffer=buffer)
+                                buffer=buffer, trim=trim)
     netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
     if simulate:
         # legs from the simulated baseline delays of the first netlist
@@ -164,6 +168,8 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
         size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
                                     buffer=buffer)
         netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
+        size, trim = trim_legs(spec, size, nmos, pmos, build, jobs, switch_device, views, delays, buffer)
+    write_legs(spec, size, views)
     candidates = record.get("control", {}).get("buffer_candidates")
     record["control"] = size.record()
     if candidates is not None:
@@ -172,7 +178,36 @@ def size_control(spec, tables_dir, build, record, jobs, simulate=True):
         record["control"]["baseline_ns"] = {name: {edge: value * 1e9 for edge, value in edges.items()}
                                             for name, edges in delays.items()}
         record["control"]["baseline_missing"] = missing
+    record["control"]["legs_trimmed"] = trim or {}
     return size, nmos, pmos, delays
+
+
+def write_legs(spec, size, views):
+    netlist.write("legs", views, spec=spec.path.as_posix(), early_on_mv=size.legs["early_on"]["held_mv"],
+                  early_off_mv=size.legs["early_off"]["held_mv"])
+
+
+def trim_legs(spec, size, nmos, pmos, build, jobs, switch_device, views, delays, buffer, tries=4):
+    """Takes a finger off each leg whose simulated static trip point, plus 3 sigma, passes the
+    offset cap at any corner, at most tries times."""
+    corners = spec.limits.corners
+    trim = {}
+    for _ in range(tries):
+        results = run_many(jobs, [(control_bench, "legs", views, corner, build) for corner in corners])
+        failed = [corner.name for corner, figures in zip(corners, results) if not isinstance(figures, dict)]
+        if failed:
+            raise kit.SimulationError(f"the legs bench printed no trip point at {', '.join(failed)}")
+        trips = {corner.name: figures for corner, figures in zip(corners, results)}
+        over = control.legs_over_cap(trips, size.legs["early_on"]["spread_mv"] * 1e-3)
+        if not over:
+            return size, trim
+        for leg in over:
+            trim[leg] = trim.get(leg, 0) + 1
+        print(f"control: {', '.join(over)} over the offset cap with the mismatch spread, one finger off")
+        size = control.size_control(spec, nmos, pmos, build / "runs" / "resistors", switch_device, delays=delays,
+                                    buffer=buffer, trim=trim)
+        netlist.write("control", views, spec=spec.path.as_posix(), **size.netlist_context())
+    raise control.ControlError(f"the legs still pass the offset cap after {tries} trims")
 
 
 def choose_buffer(spec, nmos, pmos, build, jobs, switch_device, views, record):
@@ -233,10 +268,14 @@ def describe_control(size, stream=sys.stdout):
         f"{size.devices['clip'].l_um} um, gap {min(size.units['clip_gap_mv'].values()):.1f} to "
         f"{max(size.units['clip_gap_mv'].values()):.1f} mV over the corners\n")
     for name, leg in legs.items():
-        left = max(leg["uncompensated_ns"].values())
-        stream.write(f"{name}: {leg['side']} side, wanted {leg['wanted_mv']:.1f} mV, held {leg['held_mv']:.1f} mV, "
-                     f"extension {leg['built_ratio']:.2f} ({leg['fingers']} fingers), uncompensated "
-                     f"{left:.1f} ns at the worst corner\n")
+        offsets, wanted, share = leg["offset_mv"], leg["wanted_mv"], leg["share"]
+        trimmed = f", {leg['trimmed']} trimmed after the legs bench" if leg["trimmed"] else ""
+        stream.write(f"{name}: {leg['side']} side, {leg['fingers']} fingers of {control.LEG_FINGER.w_um}/"
+                     f"{control.LEG_FINGER.l_um} um{trimmed}, finger share {min(share.values()):.2f} to "
+                     f"{max(share.values()):.2f}, offset {min(offsets.values()):.1f} to {max(offsets.values()):.1f} mV "
+                     f"(tt {leg['held_mv']:.1f}, worst at {leg['worst_corner']} in a {leg['room_mv']:.1f} mV room), "
+                     f"wanted {min(wanted.values()):.0f} to {max(wanted.values()):.0f} mV, uncompensated up to "
+                     f"{max(leg['uncompensated_ns'].values()):.1f} ns\n")
     stream.write(f"rc filter: {size.filter['tau_ns']:.0f} ns ({size.filter['resistance_mohm']:.2f} MOhm rhigh, "
                  f"{size.filter['capacitance_ff']:.1f} fF), allowed {size.rc_bounds[0] * 1e9:.0f} to "
                  f"{size.rc_bounds[1] * 1e9:.0f} ns\n")
@@ -255,7 +294,7 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
                                           size.reference.resistance)
     rows.append(("reference.unit_na", "tt", predicted * 1e9, current * 1e9, None))
 
-    tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip", "levels")
+    tasks = [(control_bench, name, views, corner, build) for name in ("quiescent", "delay", "trip", "levels", "legs")
              for corner in limits.corners]
     tasks.append((control_bench, "offset", views, typical, build))
     gating_row = limits.row("gating_yield")
@@ -297,9 +336,30 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
                      limits.row("delay_fall").max))
     for corner in limits.corners:
         name = corner.name
-        trip = control.compensated(size, delays[name], slopes, control.CLAMP_V - corner.vdd)
+        for quantity, leg, sign in (("on_trip_mv", "early_on", -1), ("off_trip_mv", "early_off", 1)):
+            rows.append((f"legs.{quantity}", name, sign * size.legs[leg]["offset_mv"][name],
+                         figure("legs", name, quantity), None))
+        rows.append(("legs.idle_trip_mv", name, control.follower_offset(
+            nmos[name], corner, size.inputs["follower"], size.inputs["follower_load"],
+            size.units["follower"] * size.units["unit_na"][name] * 1e-9,
+            size.units["follower_load"] * size.units["unit_na"][name] * 1e-9) * 1e3,
+            figure("legs", name, "idle_trip_mv"), None))
+    errors = {}
+    for corner in limits.corners:
+        name = corner.name
+        trip = control.compensated(size, delays[name], slopes, control.CLAMP_V - corner.vdd, name)
         for quantity in ("on_error_mv", "off_error_mv", "rise_ns", "fall_ns"):
             rows.append((f"trip.{quantity}", name, trip[quantity], figure("trip", name, quantity), None))
+        for edge in ("rise", "fall"):
+            quantity = f"{edge}_error_ns"
+            simulated = figure("trip", name, quantity)
+            errors.setdefault(edge, {})[name] = simulated
+            rows.append((f"trip.{quantity}", name, 0.0, simulated, control.COMPENSATION_TOLERANCE_NS[edge]))
+    for edge, values in errors.items():
+        worst, error = control.worst_compensation(values, control.COMPENSATION_TOLERANCE_NS[edge])
+        state = "within" if abs(error) <= control.COMPENSATION_TOLERANCE_NS[edge] else "outside"
+        print(f"control: compensated {edge} against its prediction, worst {error:+.1f} ns at {worst}, {state} "
+              f"the {control.COMPENSATION_TOLERANCE_NS[edge]:g} ns tolerance")
     return rows
 
 

@@ -10,6 +10,10 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HEADROOM_UT = 4.0
 POWER_SIZING_MAX = 225e-9
 OFFSET_CAP = 60e-3
+# bounds of the compensated-delay project rows in the sign-off configuration; in the tool's runs of
+# 2026-12-23 the built legs missed their predictions by -4.6 to -2.0 ns (rise) and -36.2 to +15.7 ns
+# (fall), a reversed early-on leg by +33.8 to +43.7 ns and a reversed early-off leg by +92.8 to +129.4 ns
+COMPENSATION_TOLERANCE_NS = {"rise": 10.0, "fall": 60.0}
 SIGMAS = 3.0
 PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
 RESISTORS = ("rppd", "rhigh")
@@ -250,34 +254,96 @@ def compensating_offset(delay, slope):
 
 
 def leg_sides(output_high_above=True, inversions=1, switch_closes_low=True):
-    """Mirror device each leg extends, from the chain comparator output -> inverters -> switch gate."""
+    """Mirror device each leg extends, from the chain comparator output -> inverters -> switch gate.
+    The output rises as the first stage falls, which an extended diode device brings about at a
+    lower vrep, so the leg that speeds the closing decision extends the diode device when the
+    closing level of the output is high."""
     if inversions < 0 or int(inversions) != inversions:
         raise ControlError(f"inversion count {inversions!r} must be a whole number")
     gate_low_above = output_high_above == (inversions % 2 == 1)
     if gate_low_above != switch_closes_low:
         raise ControlError("this chain opens the switch while vrep is above vload")
     closing_level_high = output_high_above
-    toward_close = "pull_up" if closing_level_high else "pull_down"
-    toward_open = "pull_down" if closing_level_high else "pull_up"
+    toward_close = "diode" if closing_level_high else "output"
+    toward_open = "output" if closing_level_high else "diode"
     return {"early_on": toward_close, "early_off": toward_open}
 
 
-def leg_ratio(table, offset, follower_gain, vgs, vds, vsb, mos):
-    """Mirror extension that balances the pair's large-signal current ratio at the offset."""
-    half = offset * follower_gain / 2
+def pair_ratio(table, delta, vgs, vds, vsb, mos):
+    """Large-signal current ratio of the pair, less one, at an input difference delta about its
+    balanced gate-source voltage: the mirror extension that balances it."""
     geometry = dict(vds=vds, vsb=vsb, l=mos.l_um * 1e-6, finger_w=mos.finger_w_um * 1e-6, fingers=mos.fingers)
-    high = table.lookup("id", vgs=vgs + half, **geometry)
-    low = table.lookup("id", vgs=vgs - half, **geometry)
+    high = table.lookup("id", vgs=vgs + delta / 2, **geometry)
+    low = table.lookup("id", vgs=vgs - delta / 2, **geometry)
     return high / low - 1.0
 
 
-def cap_offset(offset, sigma, slope, cap=OFFSET_CAP):
-    """Offset held so that it plus 3 sigma stays within the cap, and the delay it leaves."""
-    room = cap - SIGMAS * sigma
+def leg_offset(table, extension, shift, direction, vgs, vds, vsb, mos, most=0.2, steps=50):
+    """Offset of vrep from vload, signed by direction (+1 above vload), at which the pair's current
+    ratio is one plus the extension. shift(x) is the pair's input difference at vrep = vload + x."""
+    if not extension > 0:
+        raise ControlError(f"leg extension {extension!r} must be positive")
+    if direction not in (1, -1):
+        raise ControlError(f"leg direction {direction!r} must be +1 or -1")
+
+    def excess(size):
+        return pair_ratio(table, direction * shift(direction * size), vgs, vds, vsb, mos) - extension
+    low, high = 0.0, most
+    if excess(high) < 0:
+        raise ControlError(f"leg extension {extension:.2f} needs more than {most * 1e3:g} mV of offset")
+    if excess(low) >= 0:
+        return 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return direction * (low + high) / 2
+
+
+def follower_shift(table, corner, follower, load_follower, clip_rep, clip, currents):
+    """Pair input difference as a function of vrep - vload: each follower's output with its drain
+    on its clip node, so the vrep follower's gain falls as vrep rises towards its clip.
+    currents: vrep follower, its clip sink and vload follower."""
+    rep_current, sink_current, load_current = currents
+    vdd = corner.vdd
+    clip_rep_v = source_level(table, vdd, vdd, rep_current + sink_current, clip_rep)
+    clip_v = source_level(table, vdd, vdd, load_current, clip)
+    shifted_load = source_level(table, vdd, clip_v, load_current, load_follower)
+
+    def shift(offset):
+        return source_level(table, vdd + offset, clip_rep_v, rep_current, follower) - shifted_load
+    return shift
+
+
+def finger_share(table, leg, load, vsg):
+    """Current of one leg finger over one mirror finger at the mirror's gate voltage, both with the
+    well on the source, each at its own geometry."""
+    def finger(mos):
+        return table.lookup("id", vgs=vsg, vds=vsg, vsb=0.0, l=mos.l_um * 1e-6,
+                            finger_w=mos.finger_w_um * 1e-6, fingers=1)
+    return finger(leg) / finger(load)
+
+
+def leg_fingers(offsets_for, wanted, room, most=64):
+    """Most leg fingers whose offset stays within the room and within the wanted offset at every
+    corner, with the offsets at that count. offsets_for(n) gives the offset at each corner."""
     if room <= 0:
-        raise ControlError(f"3 sigma of {SIGMAS * sigma * 1e3:.1f} mV leaves no room under {cap * 1e3:g} mV")
-    held = min(offset, room)
-    return held, (offset - held) / slope
+        raise ControlError(f"no room for a leg offset ({room * 1e3:.1f} mV)")
+    chosen = None
+    for count in range(1, most + 1):
+        offsets = offsets_for(count)
+        if set(offsets) != set(wanted):
+            raise ControlError(f"leg offsets at {sorted(offsets)} do not match the corners {sorted(wanted)}")
+        if max(offsets.values()) > room or any(offsets[name] > wanted[name] for name in offsets):
+            break
+        chosen = (count, offsets)
+    if chosen is None:
+        worst = max(offsets_for(1).items(), key=lambda item: item[1])
+        raise ControlError(f"one leg finger already gives {worst[1] * 1e3:.1f} mV at {worst[0]}, "
+                           f"over the {room * 1e3:.1f} mV room")
+    return chosen
 
 
 # rc filter
@@ -351,6 +417,8 @@ LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
 LEG_PASS_PMOS = Device("sg13_lv_pmos", 0.13, 1.0, 1)
 LEG_PASS_NMOS = Device("sg13_lv_nmos", 0.13, 1.0, 1)
 LEG_FINGER = Device("sg13_lv_pmos", 0.5, 0.5, 1)
+# instance names of each leg: fingers, drain switch, gate pull-up, pass PMOS, pass NMOS
+LEG_NAMES = {"early_on": ("XE1", "XE10", "XE3", "XE2", "XE8"), "early_off": ("XE4", "XE5", "XE7", "XE6", "XE9")}
 CLIPS = tuple(Device("sg13_lv_nmos", 1.0, 1.0, fingers) for fingers in (5, 10, 20, 40))
 CLIP_GAP_UT = 2.5
 CLIP_SIDE_UM = 8.0
@@ -598,7 +666,10 @@ class ControlSize:
     def netlist_context(self):
         resistor = {"w_um": RESISTOR_WIDTH_UM, "rppd_um": self.reference.rppd_um,
                     "rhigh_um": self.reference.rhigh_um}
-        return {"devices": {name: mos.record() for name, mos in self.devices.items()},
+        legs = [{"name": name, "side": self.legs[name]["side"], "node": node, "names": names}
+                for name, node, names in (("early_on", "on", LEG_NAMES["early_on"]),
+                                          ("early_off", "off", LEG_NAMES["early_off"]))]
+        return {"devices": {name: mos.record() for name, mos in self.devices.items()}, "legs": legs,
                 "resistor": resistor, "filter": self.filter, "kick_side_um": KICK_SIDE_UM,
                 "clip_side_um": CLIP_SIDE_UM}
 
@@ -622,28 +693,80 @@ def pick_buffer(scores):
     return "small"
 
 
-def size_legs(nmos, corners, inputs, delays, slopes, sigma):
-    """Early-on and early-off extensions from the baseline delays, capped at the worst corner."""
+def legs_over_cap(trips, spread, cap=OFFSET_CAP):
+    """Legs whose simulated static trip point plus the mismatch spread (3 sigma) passes the cap at
+    any corner, from the legs bench's figures at each corner."""
+    if not trips:
+        raise ControlError("no legs bench figures to check against the cap")
+    over = []
+    for leg, key in (("early_on", "on_trip_mv"), ("early_off", "off_trip_mv")):
+        worst = max(abs(figures[key]) for figures in trips.values()) * 1e-3
+        if worst + spread > cap:
+            over.append(leg)
+    return over
+
+
+def leg_points(nmos, pmos, corners, inputs, devices, units, unit_at):
+    """Pair operating point, follower shift, mirror gate voltage and the leg finger's current share
+    at each corner."""
+    points = {}
+    load = inputs["load"]
+    for corner in corners:
+        name = corner.name
+        unit = unit_at[name]
+        tail = units["tail"] * unit
+        load_current = units["follower_load"] * unit
+        point, _ = pair_point(nmos[name], pmos[name], corner, inputs["follower_load"], inputs["pair"], load,
+                              load_current, tail)
+        shift = follower_shift(nmos[name], corner, inputs["follower"], inputs["follower_load"],
+                               devices["clip_rep"], devices["clip"],
+                               (units["follower"] * unit, units["clip_sink"] * unit, load_current))
+        vsg = diode_drop(pmos[name], tail / 2, load)
+        points[name] = {"point": point, "shift": shift, "vsg": vsg,
+                        "share": finger_share(pmos[name], LEG_FINGER, load, vsg)}
+    return points
+
+
+def size_legs(nmos, corners, inputs, points, delays, slopes, spread, trim=None):
+    """Early-on and early-off legs: offsets from the baseline delay times the slope at each corner,
+    the most fingers whose trip point stays within the cap less the mismatch spread (3 sigma) at
+    every corner. trim holds fingers to take off a leg after its trip points were simulated."""
     sides = leg_sides(output_high_above=True, inversions=1, switch_closes_low=True)
+    load = inputs["load"]
+    room = OFFSET_CAP - spread
+    trim = trim or {}
     legs = {}
-    for leg, edge, slope in (("early_on", "rise", slopes["rise"]), ("early_off", "fall", slopes["fall"])):
-        wanted = compensating_offset(delays["tt"][edge], slope)
-        worst = max(compensating_offset(delays[corner.name][edge], slope) for corner in corners)
-        held, _ = cap_offset(max(wanted, worst), sigma, slope)
-        held = min(held, wanted)
-        ratio = leg_ratio(nmos["tt"], held, inputs["follower_gain"], mos=inputs["pair"], **inputs["point"])
-        load = inputs["load"]
-        fingers = max(1, round(ratio * load.fingers))
-        legs[leg] = {"side": sides[leg], "edge": edge, "wanted_mv": wanted * 1e3, "held_mv": held * 1e3,
-                     "ratio": ratio, "fingers": fingers, "built_ratio": fingers / load.fingers,
-                     "uncompensated_ns": {corner.name: max(0.0, delays[corner.name][edge]
-                                                           - held / slope) * 1e9
-                                          for corner in corners}}
+    for leg, edge, slope, direction in (("early_on", "rise", slopes["rise"], -1),
+                                        ("early_off", "fall", slopes["fall"], 1)):
+        wanted = {corner.name: compensating_offset(delays[corner.name][edge], slope) for corner in corners}
+
+        def trips_for(count):
+            return {name: leg_offset(nmos[name], count * point["share"] / load.fingers, point["shift"], direction,
+                                     mos=inputs["pair"], **point["point"])
+                    for name, point in points.items()}
+
+        def offsets_for(count):
+            return {name: direction * trip for name, trip in trips_for(count).items()}
+        fingers, offsets = leg_fingers(offsets_for, wanted, room)
+        if trim.get(leg):
+            if trim[leg] >= fingers:
+                raise ControlError(f"{leg} leg of {fingers} fingers cannot lose {trim[leg]}")
+            fingers -= trim[leg]
+            offsets = offsets_for(fingers)
+        worst = max(offsets, key=offsets.get)
+        legs[leg] = {"side": sides[leg], "edge": edge, "fingers": fingers, "built_ratio": fingers / load.fingers,
+                     "wanted_mv": {name: value * 1e3 for name, value in wanted.items()},
+                     "offset_mv": {name: value * 1e3 for name, value in offsets.items()},
+                     "share": {name: point["share"] for name, point in points.items()},
+                     "held_mv": offsets["tt"] * 1e3, "worst_mv": offsets[worst] * 1e3, "worst_corner": worst,
+                     "room_mv": room * 1e3, "spread_mv": spread * 1e3, "trimmed": trim.get(leg, 0),
+                     "uncompensated_ns": {name: max(0.0, delays[name][edge] - offsets[name] / slope) * 1e9
+                                          for name in offsets}}
     return legs
 
 
 def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="geometric_mean",
-                 power_limit=POWER_SIZING_MAX):
+                 power_limit=POWER_SIZING_MAX, trim=None):
     corners = spec.limits.corners
     slopes = {"rise": spec["slopes.rise"], "fall": spec["slopes.fall"]}
     avt = pelgrom(spec.kit)
@@ -710,8 +833,13 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="g
     # legs: the plan's estimate until the baseline delays are simulated
     if delays is None:
         delays = {corner.name: {"rise": 30e-9, "fall": 90e-9} for corner in corners}
-    sigma = inputs["sigma"]
-    legs = size_legs(nmos, corners, inputs, delays, slopes, sigma)
+    # the offset row bounds the mean plus 3 sigma, which the legs' trip points carry too; the
+    # Pelgrom sigma read 3.52 mV against 4.22 mV from 40 samples of the legs bench at ff_hot
+    spread = spec.limits.row("offset").max * 1e-3
+    leg_units = {"tail": tail_units, "follower": follower_units, "follower_load": LOAD_FOLLOWER_UNITS,
+                 "clip_sink": CLIP_SINK_UNITS}
+    points = leg_points(nmos, pmos, corners, inputs, devices, leg_units, unit_at)
+    legs = size_legs(nmos, corners, inputs, points, delays, slopes, spread, trim)
     for leg in ("early_on", "early_off"):
         devices[leg] = LEG_FINGER.times(legs[leg]["fingers"])
 
@@ -797,16 +925,30 @@ def estimate_delays(size, nmos, pmos, corner, slopes, switch):
     return {"rise": rise, "fall": fall}
 
 
-def compensated(size, baseline, slopes, overdrive):
-    """Trip-bench figures predicted from the baseline delays and the held leg offsets. The bench
-    ramps vrep no further than the clamp level, so the rising error stops at that overdrive."""
-    on = size.legs["early_on"]["held_mv"] * 1e-3
-    off = size.legs["early_off"]["held_mv"] * 1e-3
+def compensated(size, baseline, slopes, overdrive, corner="tt"):
+    """Trip-bench figures predicted from the baseline delays and the legs' offsets at the corner.
+    The bench ramps vrep no further than the clamp level, so the rising error stops at that overdrive."""
+    on = size.legs["early_on"]["offset_mv"][corner] * 1e-3
+    off = size.legs["early_off"]["offset_mv"][corner] * 1e-3
     rise = baseline["rise"] - on / slopes["rise"]
     fall = baseline["fall"] - off / slopes["fall"]
     return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9,
             "on_error_mv": min(slopes["rise"] * rise, overdrive) * 1e3,
             "off_error_mv": -slopes["fall"] * fall * 1e3}
+
+
+def worst_compensation(errors, tolerance):
+    """Corner whose compensated delay lies furthest from its prediction, and that error. A corner
+    without a figure is the worst, because nothing shows it within the tolerance."""
+    if not errors:
+        raise ControlError("no compensated-delay errors to judge")
+    if tolerance <= 0:
+        raise ControlError(f"tolerance {tolerance!r} must be positive")
+    for name, error in errors.items():
+        if error is None or math.isnan(error):
+            return name, math.inf
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, errors[name]
 
 
 def reference_deck(netlist_path, corner, kit_lines):

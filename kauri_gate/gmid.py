@@ -32,9 +32,11 @@ VSB = {"sg13_lv_nmos": np.array([0.0, 0.2, 0.4, 0.6]),
 # body bias hung ngspice at ss_cold, and no pmos of the cells is that long
 LENGTHS = {"sg13_lv_nmos": np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0, 10.0]) * 1e-6,
            "sg13_lv_pmos": np.array([0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0, 5.0]) * 1e-6}
-FINGER_WIDTHS = np.array([0.3, 1.0, 4.0]) * 1e-6
+# the 0.5 um pmos finger is the proteretic legs' own
+FINGER_WIDTHS = {"sg13_lv_nmos": np.array([0.3, 1.0, 4.0]) * 1e-6,
+                 "sg13_lv_pmos": np.array([0.3, 0.5, 1.0, 4.0]) * 1e-6}
 SIMULATED_FINGERS = 2
-FORMAT = 2
+FORMAT = 3
 
 AXES = ("vgs", "vds", "vsb", "l", "finger_w")
 AXIS_UNITS = {"vgs": "V", "vds": "V", "vsb": "V", "l": "m", "finger_w": "m"}
@@ -143,11 +145,11 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
 
     tasks = [(device, corner, l_index, w_index)
              for device in devices for corner in selected
-             for l_index in range(len(LENGTHS[device])) for w_index in range(len(FINGER_WIDTHS))]
+             for l_index in range(len(LENGTHS[device])) for w_index in range(len(FINGER_WIDTHS[device]))]
     results = {}
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(_sweep, device, corner, LENGTHS[device][l_index], FINGER_WIDTHS[w_index],
+        futures = {pool.submit(_sweep, device, corner, LENGTHS[device][l_index], FINGER_WIDTHS[device][w_index],
                                runs): (device, corner.name, l_index, w_index)
                    for device, corner, l_index, w_index in tasks}
         try:
@@ -160,10 +162,10 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
     written = []
     for device in devices:
         for corner in selected:
-            shape = (len(FINGER_WIDTHS), len(LENGTHS[device]), len(VSB[device]), len(VDS), len(VGS))
+            shape = (len(FINGER_WIDTHS[device]), len(LENGTHS[device]), len(VSB[device]), len(VDS), len(VGS))
             arrays = {name: np.empty(shape) for name in QUANTITIES}
             for l_index in range(len(LENGTHS[device])):
-                for w_index in range(len(FINGER_WIDTHS)):
+                for w_index in range(len(FINGER_WIDTHS[device])):
                     sweep = results[(device, corner.name, l_index, w_index)]
                     for name in QUANTITIES:
                         arrays[name][w_index, l_index] = sweep[name]
@@ -174,7 +176,7 @@ def build(limits_path, out, jobs=1, runs="build/gmid_runs", corners=None, device
                 corner=np.array(corner.name), process=np.array(corner.process),
                 temp=np.array(corner.temp), kit=np.array(limits.kit),
                 kit_version=np.array(version), vgs=VGS, vds=VDS, vsb=VSB[device], l=LENGTHS[device],
-                finger_w=FINGER_WIDTHS, **arrays)
+                finger_w=FINGER_WIDTHS[device], **arrays)
             os.replace(partial, path)
             written.append(path)
             log(f"{path}  {path.stat().st_size / 1e6:.2f} MB")

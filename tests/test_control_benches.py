@@ -24,9 +24,16 @@ def stand_in(tmp_path, **values):
     return path
 
 
-def run(name, figures, tmp_path, standin=STANDIN):
+def run(name, figures, tmp_path, standin=STANDIN, views=None):
     return bench.run(ROOT / "benches" / f"{name}.sp", [standin, ROOT / "views" / "switch.spice"],
-                     tt_corner(), tmp_path / "run", figures)
+                     tt_corner(), tmp_path / "run", figures, views=views)
+
+
+def legs_file(tmp_path, early_on_mv, early_off_mv):
+    views = tmp_path / "views"
+    views.mkdir()
+    (views / "legs.spice").write_text(f".param early_on_mv = {early_on_mv}\n.param early_off_mv = {early_off_mv}\n")
+    return views
 
 
 @pytest.mark.parametrize("roff, ron, off_nw, on_nw", [("3.5meg", "7meg", 140, 70), ("7meg", "3.5meg", 70, 140)])
@@ -58,12 +65,50 @@ def test_delay_tells_the_edges_apart(tmp_path, delay_on, delay_off):
     assert figures["fall_ns"] == pytest.approx(delay_off - 5 / 0.6, abs=0.5)
 
 
+TRIP = ["base_rise_ns", "base_fall_ns", "on_error_mv", "off_error_mv", "rise_ns", "fall_ns", "rise_error_ns",
+        "fall_error_ns"]
+
+
 def test_trip_errors_and_compensated_delays(tmp_path):
-    figures = run("trip", ["on_error_mv", "off_error_mv", "rise_ns", "fall_ns"], tmp_path)
+    figures = run("trip", TRIP, tmp_path, views=legs_file(tmp_path, 20, 10))
+    assert figures["base_rise_ns"] == pytest.approx(30 + 5 / 3.5, abs=0.5)
+    assert figures["base_fall_ns"] == pytest.approx(80 - 5 / 0.6, abs=0.5)
     assert figures["on_error_mv"] == pytest.approx(-20 + 3.5 * 30, abs=1)
     assert figures["off_error_mv"] == pytest.approx(10 - 0.6 * 80, abs=1)
     assert figures["rise_ns"] == pytest.approx(30 - 20 / 3.5, abs=0.5)
     assert figures["fall_ns"] == pytest.approx(80 - 10 / 0.6, abs=0.5)
+    assert figures["rise_error_ns"] == pytest.approx(-5 / 3.5, abs=0.5)
+    assert figures["fall_error_ns"] == pytest.approx(5 / 0.6, abs=0.5)
+
+
+def test_trip_error_of_a_reversed_leg_just_past_the_rise_tolerance(tmp_path):
+    # the stand-in's early-on leg at +21 mV against a designed -20 mV: the rise is 30 + 21/3.5 = 36 ns
+    # against 31.43 - 20/3.5 = 25.71 ns, 10.29 ns over its prediction
+    standin = stand_in(tmp_path, early_on="21m")
+    figures = run("trip", TRIP, tmp_path, standin, views=legs_file(tmp_path, 20, 10))
+    assert figures["rise_error_ns"] == pytest.approx(10.29, abs=0.3)
+    assert figures["rise_error_ns"] > 10
+
+
+def test_trip_needs_the_designed_offsets(tmp_path):
+    views = tmp_path / "views"
+    views.mkdir()
+    with pytest.raises(kit.SimulationError):
+        run("trip", TRIP, tmp_path, views=views)
+
+
+@pytest.mark.parametrize("early_on, early_off", [("-20m", "10m"), ("10m", "-20m")])
+def test_legs_tell_the_legs_apart_with_their_signs(tmp_path, early_on, early_off):
+    standin = stand_in(tmp_path, early_on=early_on, early_off=early_off)
+    figures = run("legs", ["on_trip_mv", "off_trip_mv", "idle_trip_mv"], tmp_path, standin)
+    assert figures["on_trip_mv"] == pytest.approx(float(early_on[:-1]), abs=0.3)
+    assert figures["off_trip_mv"] == pytest.approx(float(early_off[:-1]), abs=0.3)
+    assert figures["idle_trip_mv"] == pytest.approx(5, abs=0.3)
+
+
+def test_legs_without_a_crossing_give_no_figure(tmp_path):
+    with pytest.raises(kit.SimulationError, match="on_trip"):
+        run("legs", ["on_trip_mv", "off_trip_mv", "idle_trip_mv"], tmp_path, stand_in(tmp_path, early_on="-0.3"))
 
 
 def test_gating_on_a_deciding_stand_in(tmp_path):

@@ -6,7 +6,7 @@ The tool (Python package `kauri_gate`, run as `python -m kauri_gate SPEC`) reads
 
 ## Status
 
-The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner. Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage (doc/control.rst). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
+The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner. Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage. Its proteretic legs are sized apart within the 60 mV offset cap, and the project's rows hold their static trip points and the compensated delays of the trip bench (doc/control.rst, Proteresis). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | State |
 | --- | --- | --- |
@@ -18,7 +18,7 @@ The power switch is sized, netlisted, laid out and signed off after extraction a
 
 ## Set-up and use
 
-The machine needs ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. The project cannot be signed off without `signoff`, and only its last line SIGNOFF PASS means signed off. `.ci/run` creates the virtual environment (numpy, scipy, jinja2, spicelib, klayout, laygo2, pyyaml, pytest) and then runs the two commands below.
+The machine needs ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, the sign-off command `signoff` and the system `python3` (3.11 or newer, with venv). The project cannot be signed off without `signoff`, and only its last line SIGNOFF PASS means signed off. On a fresh clone the Makefile first builds the virtual environment `.venv` from `python3` (numpy, scipy, jinja2, spicelib, klayout, laygo2, pyyaml, pytest), and every target runs the tool from it. It sets `PDK=ihp-sg13g2` for the tools it calls. `.ci/run` checks the tools and runs the same two commands.
 
 ```
 make          # device tables, sizing of specs/sg13g2_0v7.toml, netlists and layouts
@@ -39,7 +39,7 @@ make check    # the tests, then signoff run signoff/harvester.toml
 
 ## Packages
 
-All packages named by the plan are served and used as they are. laygo2 imports PyYAML, so the virtual environment installs it too.
+All packages named by the plan are served and installed as they are. numpy, scipy, jinja2, klayout and laygo2 are imported by the tool. spicelib is installed and not used: nothing in the project imports it, because the tool and the benches read the figures that each ngspice deck prints. laygo2 imports PyYAML, so the virtual environment installs it too.
 
 ## CI time
 
