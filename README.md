@@ -43,12 +43,11 @@ All packages named by the plan are served and installed as they are. numpy, scip
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone of commit 74fbe53 with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all three faults (switch_quarter_width, input_pair_half_width and startup_open) were caught. On the control schematic all five rows were met: quiescent power 91.9 to 223.1 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.5 to 75.5 ns and falling delay 127.4 to 173.0 ns.
+The times below are from one run of `.ci/run` on a clean clone of commit ae4af4d with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all four faults (switch_quarter_width, input_pair_half_width, early_on_reversed and startup_open) were caught. On the control schematic all nine rows were met: quiescent power 91.9 to 223.0 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.4 to 74.5 ns, falling delay 124.2 to 170.4 ns, compensated rise -4.4 to -1.9 ns and compensated fall -31.0 to +12.2 ns from their predictions, and the legs' static trips within -57.6 and +47.8 mV with 3 sigma of 40 samples at every corner.
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| Virtual environment | 31 s |
-| Device tables, sizing (switch, rectifier, control with its two buffer candidates and short benches), netlists and layouts | 240 s |
-| Tests (124) | 48 s |
-| signoff run, of which 1057 s for the spec group (the extracted sensitivity transient, the control benches and 160 mismatch runs) and 473 s for the three faults | about 1530 s |
-| Whole run | 1851 s |
+| `make`: virtual environment, device tables, sizing (switch, rectifier, control with its two buffer candidates, legs bench and short benches), netlists and layouts | 473 s |
+| Tests (142 and one listed miss) | 112 s |
+| signoff run, of which 931 s for the spec group (the extracted sensitivity transient, the control benches and 360 mismatch runs) and 511 s for the four faults | about 1440 s |
+| Whole run | 2029 s |
