@@ -192,7 +192,7 @@ def trim_legs(spec, size, nmos, pmos, build, jobs, switch_device, views, delays,
     offset cap at any corner, at most tries times."""
     corners = spec.limits.corners
     trim = {}
-    for _ in range(tries):
+    for attempt in range(tries + 1):
         results = run_many(jobs, [(control_bench, "legs", views, corner, build) for corner in corners])
         failed = [corner.name for corner, figures in zip(corners, results) if not isinstance(figures, dict)]
         if failed:
@@ -201,6 +201,8 @@ def trim_legs(spec, size, nmos, pmos, build, jobs, switch_device, views, delays,
         over = control.legs_over_cap(trips, size.legs["early_on"]["spread_mv"] * 1e-3)
         if not over:
             return size, trim
+        if attempt == tries:
+            break
         for leg in over:
             trim[leg] = trim.get(leg, 0) + 1
         print(f"control: {', '.join(over)} over the offset cap with the mismatch spread, one finger off")
