@@ -99,7 +99,7 @@ Findings on the plan
      - Slope-armed legs are never armed by any bench, so a reversed early-off leg passes every row.
      - high
      - The trip bench runs at the specified slopes with prot_en high and reports the switching errors and compensated delays with their signs.
-     - The trip bench runs in sign-off with the legs off and then on, and the project rows compensated_rise and compensated_fall hold each compensated delay to its prediction at every corner. The fault early_on_reversed must fail compensated_rise. A scratch build with the early-off leg reversed read fall errors of +93 to +129 ns against the 60 ns bound (control reference page, Proteresis).
+     - The trip bench runs in sign-off with the legs off and then on, and the project rows compensated_rise and compensated_fall hold each compensated delay to its prediction at every corner. The fault early_on_reversed must fail compensated_rise. A scratch build with the early-off leg reversed read fall errors of +82 to +114 ns against the 60 ns bound (control reference page, Proteresis).
    * - R18
      - The replica's 4.9 GHz ripple on vrep has slopes over 2000 times the arming threshold, so a slope detector stays armed at rest.
      - high

@@ -10,9 +10,10 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HEADROOM_UT = 4.0
 POWER_SIZING_MAX = 225e-9
 OFFSET_CAP = 60e-3
-# bounds of the compensated-delay project rows in the sign-off configuration; in the tool's runs of
-# 2026-12-23 the built legs missed their predictions by -4.6 to -2.0 ns (rise) and -36.2 to +15.7 ns
-# (fall), a reversed early-on leg by +33.8 to +43.7 ns and a reversed early-off leg by +92.8 to +129.4 ns
+# bounds of the compensated-delay project rows in the sign-off configuration; the built legs missed
+# their predictions by -4.4 to -1.9 ns (rise) and -31.0 to +12.2 ns (fall) in the sign-off run of
+# commit ae4af4d, and in the tool's trip-bench runs of that sizing (2026-12-23) a reversed early-on
+# leg by +28.9 to +37.0 ns and a reversed early-off leg by +82.1 to +114.4 ns
 COMPENSATION_TOLERANCE_NS = {"rise": 10.0, "fall": 60.0}
 SIGMAS = 3.0
 PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
