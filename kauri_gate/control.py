@@ -741,13 +741,10 @@ def size_legs(nmos, corners, inputs, points, delays, slopes, spread, trim=None):
                                         ("early_off", "fall", slopes["fall"], 1)):
         wanted = {corner.name: compensating_offset(delays[corner.name][edge], slope) for corner in corners}
 
-        def trips_for(count):
-            return {name: leg_offset(nmos[name], count * point["share"] / load.fingers, point["shift"], direction,
-                                     mos=inputs["pair"], **point["point"])
-                    for name, point in points.items()}
-
         def offsets_for(count):
-            return {name: direction * trip for name, trip in trips_for(count).items()}
+            return {name: direction * leg_offset(nmos[name], count * point["share"] / load.fingers, point["shift"],
+                                                 direction, mos=inputs["pair"], **point["point"])
+                    for name, point in points.items()}
         fingers, offsets = leg_fingers(offsets_for, wanted, room)
         if trim.get(leg):
             if trim[leg] >= fingers:
