@@ -38,6 +38,10 @@ if second_lower
 end
 let decision_ok = (gate_high_min_v gt 0.9 * vload_v) and (gate_low_max_v lt 0.1 * vload_v)
 print decision_ok
+
+* the decisions after the first, which leave out the start-up that the supply-good detector covers
+let settled_ok = (second_low gt 0.9 * vload_v) and (gate_low_max_v lt 0.1 * vload_v)
+print settled_ok
 print gate_high_min_v
 print gate_low_max_v
 .endc

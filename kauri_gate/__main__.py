@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import json
@@ -8,6 +9,7 @@ from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, control, gmid, kit, netlist, rectifier, spec as specmod, switch
+from .control import supply
 from .device import Device, DeviceError
 
 CELLS = ("switch", "rectifier", "control")
@@ -17,7 +19,7 @@ CONTROL_FIGURES = {"quiescent": ["off_nw", "on_nw", "power_nw"], "offset": ["off
                    "trip": ["base_rise_ns", "base_fall_ns", "on_error_mv", "off_error_mv", "rise_ns", "fall_ns",
                             "rise_error_ns", "fall_error_ns"],
                    "legs": ["on_trip_mv", "off_trip_mv", "idle_trip_mv"],
-                   "gating": ["decision_ok", "gate_high_min_v", "gate_low_max_v"],
+                   "gating": ["decision_ok", "settled_ok", "gate_high_min_v", "gate_low_max_v"],
                    "levels": ["rest_v", "closed_v", "trip_v", "swing_v"]}
 
 
@@ -65,7 +67,15 @@ def size_rectifier(spec, tables_dir, build, record, jobs):
     netlist.write("rectifier", build / "views", spec=source, **entries["rectifier"])
     netlist.write("replica", build / "views", spec=source, **entries["replica"])
     netlist.write("matching", build / "views", spec=source, **entries["matching"])
+    netlist.write("source", build / "views", spec=source, **source_context(size))
     return size
+
+
+def source_context(size):
+    """Thevenin figures of rectifier and replica from the output resistance of the N + 1 units."""
+    return {"rectifier_rout": size.output_resistance * (size.units + 1) / size.units,
+            "replica_rout": size.output_resistance * (size.units + 1),
+            "rectifier_cap_ff": size.c_om * 1e15, "replica_cap_ff": (size.c_or + size.wiring) * 1e15}
 
 
 def describe_rectifier(size, stream=sys.stdout):
@@ -283,6 +293,20 @@ def describe_control(size, stream=sys.stdout):
                  f"{size.rc_bounds[1] * 1e9:.0f} ns\n")
 
 
+def supply_floor(limits, views, build, jobs):
+    """Lowest supply of each corner from which the gating bench's decisions after the first are
+    correct, since the first follows the supply ramp that the supply-good detector covers."""
+    tasks = [(control_bench, "gating", views, dataclasses.replace(corner, vdd=vdd), build, f"sweep/{vdd:.2f}")
+             for corner in limits.corners for vdd in supply.SWEEP_V]
+    decisions = {}
+    for task, figures in zip(tasks, run_many(jobs, tasks)):
+        corner = task[3]
+        if not isinstance(figures, dict):
+            raise kit.SimulationError(f"gating sweep at {corner.name}, {corner.vdd:g} V: {figures}")
+        decisions.setdefault(corner.name, {})[corner.vdd] = int(figures["settled_ok"])
+    return supply.lowest_supply(decisions)
+
+
 def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
     limits = spec.limits
     views = build / "views"
@@ -346,6 +370,9 @@ def simulate_control(spec, size, nmos, pmos, delays, build, jobs, switch):
             size.units["follower"] * size.units["unit_na"][name] * 1e-9,
             size.units["follower_load"] * size.units["unit_na"][name] * 1e-9) * 1e3,
             figure("legs", name, "idle_trip_mv"), None))
+    floor = supply_floor(limits, views, build, jobs)
+    print("control: lowest working supply (gating sweep, decisions after the first) "
+          + ", ".join(f"{name} {value:.2f} V" for name, value in floor.items()))
     errors = {}
     for corner in limits.corners:
         name = corner.name

@@ -112,8 +112,9 @@ def test_legs_without_a_crossing_give_no_figure(tmp_path):
 
 
 def test_gating_on_a_deciding_stand_in(tmp_path):
-    figures = run("gating", ["decision_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path)
+    figures = run("gating", ["decision_ok", "settled_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path)
     assert figures["decision_ok"] == 1
+    assert figures["settled_ok"] == 1
     assert figures["gate_high_min_v"] == pytest.approx(0.7 * (1 - 2 ** (-383.33 / 80)), abs=2e-3)
     # the 20 ns hold step loses about 7 % of a decay that has run for five time constants
     assert figures["gate_low_max_v"] == pytest.approx(0.7 * 2 ** (-234.29 / 30), rel=0.2)
@@ -121,8 +122,9 @@ def test_gating_on_a_deciding_stand_in(tmp_path):
 
 def test_gating_on_a_stand_in_that_never_closes(tmp_path):
     standin = stand_in(tmp_path, offset="2", early_on="2", early_off="2")
-    figures = run("gating", ["decision_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path, standin)
+    figures = run("gating", ["decision_ok", "settled_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path, standin)
     assert figures["decision_ok"] == 0
+    assert figures["settled_ok"] == 0
     assert figures["gate_low_max_v"] == pytest.approx(0.7, abs=1e-3)
 
 
@@ -130,3 +132,106 @@ def test_gating_on_a_stand_in_that_never_closes(tmp_path):
 def test_gate_that_never_crosses_gives_no_figure(tmp_path, name, figure):
     with pytest.raises(kit.SimulationError, match=figure):
         run(name, [figure], tmp_path, stand_in(tmp_path, offset="2"))
+
+
+HOLD_STANDIN = CASES / "hold_standin.spice"
+HOLD = ["lower_toggles", "upper_toggles", "open_ok", "lower_nw", "upper_nw", "found_nw", "rail_ok"]
+
+
+def source_file(tmp_path, rectifier_rout="1.994k", replica_rout="45.86k"):
+    views = tmp_path / "views"
+    views.mkdir(exist_ok=True)
+    (views / "source.spice").write_text(
+        f".param rectifier_rout = {rectifier_rout}\n.param replica_rout = {replica_rout}\n"
+        ".param rectifier_cap = 848.8f\n.param replica_cap = 12.37f\n")
+    return views
+
+
+def hold_stand_in(tmp_path, **values):
+    text = HOLD_STANDIN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1
+    path = tmp_path / "hold_standin.spice"
+    path.write_text(text)
+    return path
+
+
+def test_hold_counts_each_crossing_of_an_oscillating_stand_in(tmp_path):
+    # one crossing every 520 ns, 8 in each 4 us window (stand-in's answers)
+    figures = run("hold", HOLD, tmp_path, HOLD_STANDIN, views=source_file(tmp_path))
+    assert figures["lower_toggles"] == 8
+    assert figures["upper_toggles"] == 8
+
+
+def test_hold_on_a_stand_in_that_settles(tmp_path):
+    # hysteresis: open until +15 mV, closed until +5 mV, so the lower rest stays open and the upper closed
+    standin = hold_stand_in(tmp_path, open_trip="15m", closed_trip="5m")
+    figures = run("hold", HOLD, tmp_path, standin, views=source_file(tmp_path))
+    assert figures["lower_toggles"] == 0
+    assert figures["upper_toggles"] == 0
+    assert figures["open_ok"] == 1
+    assert figures["lower_nw"] == pytest.approx(140, rel=0.01)
+    assert figures["upper_nw"] == pytest.approx(70, rel=0.01)
+    assert figures["rail_ok"] == 1
+
+
+def test_hold_sees_a_switch_closed_below_vload(tmp_path):
+    # trips at -40 and -30 mV: the rising approach closes the switch and the lower rest keeps it closed
+    standin = hold_stand_in(tmp_path, open_trip="-40m", closed_trip="-30m")
+    figures = run("hold", HOLD, tmp_path, standin, views=source_file(tmp_path))
+    assert figures["lower_toggles"] == 0
+    assert figures["open_ok"] == 0
+
+
+def test_hold_needs_the_source_resistance(tmp_path):
+    views = tmp_path / "views"
+    views.mkdir()
+    with pytest.raises(kit.SimulationError):
+        run("hold", HOLD, tmp_path, HOLD_STANDIN, views=views)
+
+
+SUPPLY = ["release_v", "engage_v", "hysteresis_mv", "held_ok"]
+
+
+@pytest.mark.parametrize("release, engage", [(0.5, 0.45), (0.55, 0.42)])
+def test_supply_tells_release_from_engage(tmp_path, release, engage):
+    # the gate crosses 80 ns after the release and 30 ns after the take-back on a 35 mV/us ramp
+    figures = run("supply", SUPPLY, tmp_path, stand_in(tmp_path, release=release, engage=engage))
+    assert figures["release_v"] == pytest.approx(release + 2.8e-3, abs=0.5e-3)
+    assert figures["engage_v"] == pytest.approx(engage - 1.05e-3, abs=0.5e-3)
+    assert figures["hysteresis_mv"] == pytest.approx((release - engage) * 1e3 + 3.85, abs=1)
+    assert figures["held_ok"] == 1
+
+
+def test_supply_without_a_detector_gives_no_figure(tmp_path):
+    # both levels at 0 V: the stand-in hands the gate to the comparator from the start
+    with pytest.raises(kit.SimulationError):
+        run("supply", SUPPLY, tmp_path, stand_in(tmp_path, release="-1", engage="-1"))
+
+
+def test_coldstart_end_voltage_against_an_rc_charge(tmp_path):
+    # 0.8 V behind 60 kOhm and the 1.5 kOhm stand-in switch into 100 pF, the 7 MOhm closed-state supply
+    # of the stand-in in parallel: 0.8 x 7M / 7.0615M = 0.7930 V with 100 pF x 60.96 kOhm = 6.096 us,
+    # 0.7930 x (1 - exp(-20 / 6.096)) = 0.7632 V at 20 us
+    views = source_file(tmp_path, rectifier_rout="60k")
+    figures = bench.run(ROOT / "benches" / "coldstart.sp", [STANDIN, CASES / "switch_standin.spice"],
+                        tt_corner(), tmp_path / "run", ["vload_v", "toggles"], views=views)
+    assert figures["vload_v"] == pytest.approx(0.7632, rel=0.02)
+    assert figures["toggles"] == 0
+
+
+def test_coldstart_needs_the_source_resistance(tmp_path):
+    views = tmp_path / "views"
+    views.mkdir()
+    with pytest.raises(kit.SimulationError):
+        run("coldstart", ["vload_v", "toggles"], tmp_path, views=views)
+
+
+def test_gating_settled_decisions_leave_out_a_slow_start(tmp_path):
+    # a detector that releases at 0.69 V, 70 ns before the ramp ends: the gate is still low when the
+    # first hold begins, and the later decisions hold
+    standin = stand_in(tmp_path, release="0.69", engage="0.6")
+    figures = run("gating", ["decision_ok", "settled_ok", "gate_high_min_v", "gate_low_max_v"], tmp_path, standin)
+    assert figures["decision_ok"] == 0
+    assert figures["settled_ok"] == 1

@@ -2,9 +2,9 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import kit as kitmod
-from .device import GRID_UM, Device
-from .rectifier import mim_capacitance
+from .. import kit as kitmod
+from ..device import GRID_UM, Device
+from ..rectifier import mim_capacitance
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HEADROOM_UT = 4.0
