@@ -69,12 +69,12 @@ Findings on the plan
      - At ss_cold with vload starting from 0 V the pair's tail current vanishes below about 0.6 V, the buffer opens the switch and vload charges only through the body diode.
      - high
      - A supply-good detector holds the switch closed until the comparator can decide and releases it with hysteresis below 0.6 V.
-     - Coldstart bench at every corner, a project row (control cell, not built yet).
+     - Coldstart bench at every corner, project rows coldstart_vload and coldstart_toggles. The bench runs, and the detector is not built, so the case stays open (control reference page, Supply-good detector and cold start).
    * - R12
      - With vrep resting between the two trip points, each decision moves the trip point past vrep and the loop toggles without end.
      - high
      - The legs are armed so that the loop settles in the band, by slope-sensed arming or a band detector chosen on the hold bench.
-     - Hold bench, a project row (proteretic legs, not built yet).
+     - Hold bench at every corner, project rows hold_below_toggles and hold_in_band_toggles. The bench runs and shows 10 to 33 crossings per rest on the committed cell (signoff sim, 2026-12-23), so the case stays open until the arming is built (control reference page, Rests in the band).
    * - R13
      - A burst at -15 dBm average peaks near +3 dBm, and nothing limits vrec, vrep or vload.
      - high
@@ -119,12 +119,12 @@ Findings on the plan
      - 93 mV of 4.9 GHz ripple on vrep raises the vrep follower's output by 3.2 mV.
      - low
      - None in the circuit; the 3 mV counts in the offset budget.
-     - Hold bench with the replica's ripple added (leg arming, a later part, not built yet).
+     - Hold bench with the replica's ripple added (93 mV peak to peak at 4.9 GHz), built. The case's own figure is not separated from the oscillation of R12 yet.
    * - R22
      - With vrep resting at the trip point the second-stage output sits mid-rail and the buffer draws up to 858 nW at ff_hot.
      - high
      - A small positive hysteresis at rest, so the output stays at a rail, and the hold bench's power figure.
-     - Hold bench power at every corner (leg arming, a later part, not built yet). Listed in the pending list as project:review:midrail_crowbar.
+     - Hold bench power at every corner, project rows hold_below_power, hold_in_band_power and hold_found_power, which read up to 613.9 nW at ff_hot on the committed cell (signoff sim, 2026-12-23). Listed in the pending list as project:review:midrail_crowbar.
    * - R23
      - A leg of 1/1 um fingers enabled near the trip dumps its gate charge on the diode node and re-closes the switch at ff_hot with vrep 70 mV below vload.
      - medium
@@ -144,7 +144,7 @@ Findings on the plan
      - The hold bench's rests lie outside the 1 mV in which the second stage is mid-rail, and nothing gives the rest its hysteresis once both legs are disarmed.
      - high
      - A small hysteresis element enabled while both legs are disarmed, and a hold rest that the circuit finds for itself.
-     - Hold bench rest at every corner with power_nw at most 250 nW and the second-stage output within 10 % of a rail (leg arming, a later part, not built yet).
+     - Hold bench found rest at every corner, project rows hold_found_power and hold_found_rail (at most 10 % of the rest mid-rail). Built; the committed cell spends 22.7 to 34.4 % of it mid-rail, and the hysteresis element is not built.
    * - R27
      - With the geometric-mean buffer about 2 nA remain at ff_hot for the arming.
      - high
@@ -169,7 +169,7 @@ Findings on the plan
      - The coldstart bench never shows where the supply-good detector releases.
      - low
      - A supply bench that ramps vload up and down with vrep below, and prints the release and re-engage levels.
-     - Supply bench rows (supply-good detector, a later part, not built yet), listed as project:control:supply_good.
+     - Supply bench rows supply_release, supply_hysteresis and supply_held at every corner. The bench runs, and without the detector it prints no figure; listed as project:control:supply_good.
    * - R32
      - Neither arming option fits the current that the budget leaves.
      - high
