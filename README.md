@@ -43,11 +43,11 @@ All packages named by the plan are served and installed as they are. numpy, scip
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone of commit ae4af4d with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all four faults (switch_quarter_width, input_pair_half_width, early_on_reversed and startup_open) were caught. On the control schematic all nine rows were met: quiescent power 91.9 to 223.0 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.4 to 74.5 ns, falling delay 124.2 to 170.4 ns, compensated rise -4.4 to -1.9 ns and compensated fall -31.0 to +12.2 ns from their predictions, and the legs' static trips within -57.6 and +47.8 mV with 3 sigma of 40 samples at every corner.
+The times below are from one run of `.ci/run` on a clean clone of commit 6df5a3c with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all four faults (switch_quarter_width, input_pair_half_width, early_on_reversed and startup_open) were caught. On the control schematic the nine rows of the cell and its legs were met with the same figures as in the run of commit ae4af4d: quiescent power 91.9 to 223.0 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.4 to 74.5 ns, falling delay 124.2 to 170.4 ns, compensated rise -4.4 to -1.9 ns and compensated fall -31.0 to +12.2 ns from their predictions, and the legs' static trips within -57.6 and +47.8 mV with 3 sigma of 40 samples at every corner. The hold, supply and coldstart rows ran at every corner and are open in the pending list.
 
 | Step | Wall time on 2 cores |
 | --- | --- |
-| `make`: virtual environment, device tables, sizing (switch, rectifier, control with its two buffer candidates, legs bench and short benches), netlists and layouts | 473 s |
-| Tests (142 and one listed miss) | 112 s |
-| signoff run, of which 931 s for the spec group (the extracted sensitivity transient, the control benches and 360 mismatch runs) and 511 s for the four faults | about 1440 s |
-| Whole run | 2029 s |
+| `make`: virtual environment, device tables, sizing (switch, rectifier, control with its two buffer candidates, legs bench, short benches and the 80-run supply sweep of the gating bench), netlists and layouts | 587 s |
+| Tests (162 and one listed miss) | 116 s |
+| signoff run, of which 1600 s for the spec group (the extracted sensitivity transient, the control benches with five hold runs of about 6 minutes each, and 360 mismatch runs) and 482 s for the four faults | about 2080 s |
+| Whole run | 2786 s |
