@@ -371,3 +371,21 @@ ramps. Enabling the early-off leg moved the first-stage output towards the trip 
 gate. The follower meets the slew rule at ss_cold unless its output picks up more than about 6 fF of
 wiring. It also noted that the follower's gate load on vrep is 110 to 114 fF with vrep clamped, so the
 replica's C_OR must be derived again from the built cell.
+
+Findings of the sign-off
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - S1
+     - The offset row at every corner read -20.8 mV at ff_hot and -16.5 mV at sf, from disabled legs leaking into the mirror and the open-state clamp's tail at the trip.
+     - high
+     - Long off devices, a replica at the stage's density, and the trim XK3.
+     - Met at every corner (pending list).

@@ -181,6 +181,47 @@ def test_garbled_clamp_inputs_fail():
         control.input_stage([table], {"tt": nmos}, {"tt": pmos}, control.pelgrom(), 0, 70e-9)
 
 
+def test_closed_clamp_current_by_hand():
+    # share of the vload side 1/4 at n UT ln 3, so the clamp carries half the tail less the trim
+    n, temp = 1.3, 27.0
+    differential = n * control.thermal_voltage(temp) * math.log(3.0)
+    current = control.closed_clamp_current(70e-9, 2e-9, differential, n, temp)
+    assert current == pytest.approx(33e-9, rel=1e-6)
+
+
+def test_closed_clamp_current_just_past_zero_fails():
+    # at n UT ln 3 the clamp carries half the tail, so a trim of just over half leaves it none
+    n, temp = 1.3, 27.0
+    differential = n * control.thermal_voltage(temp) * math.log(3.0)
+    assert control.closed_clamp_current(70e-9, 34.9e-9, differential, n, temp) > 0
+    with pytest.raises(control.ControlError, match="no current"):
+        control.closed_clamp_current(70e-9, 35.1e-9, differential, n, temp)
+    with pytest.raises(control.ControlError, match="no current"):
+        control.closed_clamp_current(70e-9, 0.0, 0.0, n, temp)
+
+
+def test_garbled_closed_clamp_inputs_fail():
+    for tail, trim, n in ((0.0, 1e-9, 1.3), (70e-9, -1e-9, 1.3), (70e-9, 1e-9, 0.0)):
+        with pytest.raises(control.ControlError, match="closed-state clamp current needs"):
+            control.closed_clamp_current(tail, trim, 0.05, n, 27.0)
+    table = corners()["tt"]
+    nmos, pmos = gmid.load("sg13_lv_nmos", "tt"), gmid.load("sg13_lv_pmos", "tt")
+    finger = Device("sg13_lv_pmos", 0.2, 0.3, 2)
+    with pytest.raises(control.ControlError, match="positive"):
+        control.clamp_levels(nmos, pmos, table, finger, 5e-9, 10e-9, 1e-9, 70e-9, closed_current=0.0)
+
+
+def test_closed_current_raises_the_closed_level():
+    # less current through the closed-state clamp lifts the level by n UT ln 2, about 22 mV, for half
+    table = corners()["tt"]
+    nmos, pmos = gmid.load("sg13_lv_nmos", "tt"), gmid.load("sg13_lv_pmos", "tt")
+    finger = Device("sg13_lv_pmos", 0.2, 0.3, 2)
+    full = control.clamp_levels(nmos, pmos, table, finger, 9e-9, 10e-9, 1e-9, 70e-9, closed_current=70e-9)
+    half = control.clamp_levels(nmos, pmos, table, finger, 9e-9, 10e-9, 1e-9, 70e-9, closed_current=35e-9)
+    assert 0.012 < half["closed_v"] - full["closed_v"] < 0.04
+    assert half["rest_v"] == full["rest_v"]
+
+
 def test_replica_current_moves_the_trip_level():
     # twice the replica current lowers the trip level by n UT ln 2, about 25 mV, which the level
     # test against the netlist below resolves
@@ -589,10 +630,12 @@ def predicted_trips(share=None):
 
 
 @pytest.mark.parametrize("leg, key", [
-    ("early_on", "on_trip_mv"),
+    pytest.param("early_on", "on_trip_mv", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the early-on trip reads 2.2 mV over its prediction at tt, because "
+                            "the prediction leaves out the comparator's own offset (+1.0 mV with the legs off)")),
     pytest.param("early_off", "off_trip_mv", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the early-off trip reads about 2.3 mV (8 %) over its prediction at "
-                            "tt, as close as a 1/1 um finger's share would put it")),
+        strict=True, reason="listed miss: the early-off trip reads 4.3 mV (16 %) over its prediction at "
+                            "tt, 3.2 mV measured from the trip with the legs off")),
 ])
 def test_leg_trip_from_the_finger_share_against_the_legs_bench(tmp_path, leg, key):
     # the share of a 0.5/0.5 um finger at tt is about 0.78 of a 1/1 um one; the 1/1 share would move
@@ -605,3 +648,22 @@ def test_leg_trip_from_the_finger_share_against_the_legs_bench(tmp_path, leg, ke
                           ["on_trip_mv", "off_trip_mv", "idle_trip_mv"], views=views)
     assert simulated[key] == pytest.approx(predicted[leg], abs=2.0)
     assert abs(simulated[key] - wrong[leg]) > 2.0
+
+
+@pytest.mark.parametrize("leg, key", [
+    ("early_on", "on_trip_mv"),
+    pytest.param("early_off", "off_trip_mv", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the early-off leg moves the trip 3.2 mV further than its prediction "
+                            "at tt")),
+])
+def test_leg_shift_from_the_idle_trip_against_the_legs_bench(tmp_path, leg, key):
+    # the prediction holds the leg's own shift, so it is held to the trip less the trip with both legs
+    # off; the 1/1 um share would move it by 4 to 5 mV
+    predicted, _ = predicted_trips()
+    wrong, _ = predicted_trips(share=1.0)
+    views = ROOT / "build" / "views"
+    simulated = bench.run(ROOT / "benches" / "legs.sp", [views / "control.spice"], corners()["tt"], tmp_path,
+                          ["on_trip_mv", "off_trip_mv", "idle_trip_mv"], views=views)
+    shift = simulated[key] - simulated["idle_trip_mv"]
+    assert shift == pytest.approx(predicted[leg], abs=2.0)
+    assert abs(shift - wrong[leg]) > 2.0

@@ -11,9 +11,9 @@ HEADROOM_UT = 4.0
 POWER_SIZING_MAX = 225e-9
 OFFSET_CAP = 60e-3
 # bounds of the compensated-delay project rows in the sign-off configuration; the built legs missed
-# their predictions by -4.4 to -1.9 ns (rise) and -31.0 to +12.2 ns (fall) in the sign-off run of
-# commit ae4af4d, and in the tool's trip-bench runs of that sizing (2026-12-23) a reversed early-on
-# leg by +28.9 to +37.0 ns and a reversed early-off leg by +82.1 to +114.4 ns
+# their predictions by -5.2 to -1.9 ns (rise) and -30.0 to +8.5 ns (fall) in the sign-off run of
+# 2026-12-24, and in the tool's trip-bench runs of the five-finger sizing (2026-12-23) a reversed
+# early-on leg by +28.9 to +37.0 ns and a reversed early-off leg by +82.1 to +114.4 ns
 COMPENSATION_TOLERANCE_NS = {"rise": 10.0, "fall": 60.0}
 SIGMAS = 3.0
 PAPER_PAIRS = ((13e-9, 3.5e6, 45.5e-3), (27e-9, 0.6e6, 16.2e-3))
@@ -415,7 +415,10 @@ STARTUP_INJECT = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 STARTUP_PULLUP = Device("sg13_lv_pmos", 5.0, 0.3, 1)
 STARTUP_BIAS = Device("sg13_lv_nmos", 1.0, 0.3, 1)
 LEG_SWITCH = Device("sg13_lv_pmos", 0.13, 0.3, 1)
-LEG_PASS_PMOS = Device("sg13_lv_pmos", 0.13, 1.0, 1)
+# devices that are off on the diode node and first: a 0.13 um PMOS leaks about 1.7 nA per um there
+# at ff_hot, which moved the offset by 3.3 mV, so these sit at 0.5 um
+LEG_DRAIN_SWITCH = Device("sg13_lv_pmos", 0.5, 0.3, 1)
+LEG_PASS_PMOS = Device("sg13_lv_pmos", 0.5, 0.3, 1)
 LEG_PASS_NMOS = Device("sg13_lv_nmos", 0.13, 1.0, 1)
 LEG_FINGER = Device("sg13_lv_pmos", 0.5, 0.5, 1)
 # instance names of each leg: fingers, drain switch, gate pull-up, pass PMOS, pass NMOS
@@ -436,12 +439,19 @@ GEOMETRIC_PMOS_L_UM = 0.3
 SMALL_BUFFER = {"buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, 0.3, 1),
                 "buffer_pmos": Device("sg13_lv_pmos", GEOMETRIC_PMOS_L_UM, 0.3, 1)}
 # first-stage clamps and their trip replica
-INJECTION = Device("sg13_lv_pmos", 4.0, 0.5, 1)
+# the injection source sits within tens of millivolts of vload at sf and ff_hot and loses up to
+# three quarters of its current, so it carries a tenth of a unit and the replica has two fingers
+INJECTION = Device("sg13_lv_pmos", 12.0, 0.3, 1)
+REPLICA_FINGERS = 2
 CLAMP = Device("sg13_lv_pmos", 0.5, 0.3, 1)
 CLAMP_COPY = Device("sg13_lv_pmos", 0.5, 4.0, 1)
 LOW_CLAMP = Device("sg13_lv_nmos", 0.5, 0.3, 1)
-LOW_COPY = Device("sg13_lv_nmos", 0.5, 0.3, 2)
+LOW_COPY = Device("sg13_lv_nmos", 1.0, 0.3, 1)
+# reference copy into the first-stage output: it returns the open-state clamp's current at the trip
+# level and the pair's drain-voltage offset, and costs no supply current, because the tail carries it
+OFFSET_TRIM = Device("sg13_lv_pmos", 6.0, 0.3, 1)
 SPACING = (0.05, 0.15)
+CLOSED_OVERDRIVE = 0.1
 SINK_VDS = 0.3
 # the vload follower runs at the vrep follower's current density; at one unit 40 samples read 17 mV
 # of offset at 3 sigma against the 15 mV limit, at two units 14 mV
@@ -541,15 +551,31 @@ def stage_vsg(table, current, mos, body_on_gate=True):
     return _settle(step, 0.3)
 
 
+def closed_clamp_current(tail_current, trim_current, differential, n, temp_c):
+    """Current of the closed-state clamp: the vrep-side pair current less the mirror's copy of the
+    vload-side current and the trim. The pair splits by its weak-inversion law at the differential
+    that reaches its gates."""
+    if tail_current <= 0 or trim_current < 0 or n <= 0:
+        raise ControlError(f"closed-state clamp current needs a positive tail and slope factor and a trim of "
+                           f"at least zero, got {tail_current!r}, {n!r} and {trim_current!r}")
+    share = 1.0 / (1.0 + math.exp(differential / (n * thermal_voltage(temp_c))))
+    current = tail_current * (1.0 - 2.0 * share) - trim_current
+    if current <= 0:
+        raise ControlError(f"the closed-state clamp carries no current at {differential * 1e3:.1f} mV across the pair")
+    return current
+
+
 def clamp_levels(nmos, pmos, corner, stage_finger, replica_current, unit_current, injection_current,
-                 tail_current, clamp=CLAMP, clamp_copy=CLAMP_COPY, low_clamp=LOW_CLAMP, low_copy=LOW_COPY):
-    """First-stage levels set by the trip replica: the trip level, where one stage finger carries the
-    replica current with its well on its gate, the rest level while the switch is open, where the
+                 tail_current, clamp=CLAMP, clamp_copy=CLAMP_COPY, low_clamp=LOW_CLAMP, low_copy=LOW_COPY,
+                 closed_current=None):
+    """First-stage levels set by the trip replica: the trip level, where the replica fingers carry the
+    replica current with their well on their gate, the rest level while the switch is open, where the
     clamp carries half the tail into the tail node, and the low level while the switch is closed,
-    where the low clamp carries the tail. The open-state clamp and its copy have their wells on their
-    sources, so both are read at zero body bias."""
-    if min(replica_current, unit_current, injection_current, tail_current) <= 0:
-        raise ControlError("clamp levels need positive replica, unit, injection and tail currents")
+    where the low clamp carries closed_current (the tail where none is given). The open-state clamp
+    and its copy have their wells on their sources, so both are read at zero body bias."""
+    closed_current = tail_current if closed_current is None else closed_current
+    if min(replica_current, unit_current, injection_current, tail_current, closed_current) <= 0:
+        raise ControlError("clamp levels need positive replica, unit, injection, tail and closed-state currents")
     vdd = corner.vdd
     trip = vdd - stage_vsg(pmos, replica_current, stage_finger)
     gate = trip - diode_drop(pmos, unit_current, clamp_copy)
@@ -560,7 +586,7 @@ def clamp_levels(nmos, pmos, corner, stage_finger, replica_current, unit_current
 
     def step(low):
         low = min(max(low, 0.0), 0.6)
-        return low_gate - nmos.vgs_for("id", tail_current, vds=0.5, vsb=low, l=low_clamp.l_um * 1e-6,
+        return low_gate - nmos.vgs_for("id", closed_current, vds=0.5, vsb=low, l=low_clamp.l_um * 1e-6,
                                        finger_w=low_clamp.finger_w_um * 1e-6, fingers=low_clamp.fingers)
     low = _settle(step, trip - 0.1)
     return {"trip_v": trip, "gate_v": gate, "rest_v": rest, "low_gate_v": low_gate, "closed_v": low,
@@ -785,17 +811,26 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="g
     inputs = input_stage(corners, nmos, pmos, avt, follower_units, spec["bias.tail"])
     clip, gaps = size_clip(nmos, corners, inputs["follower_load"], load_at, CLIPS)
 
-    # second stage at the replica's current density: the replica finger carries a unit less the injection
+    # second stage near the replica's current density: the two replica fingers carry a unit less
+    # the injection
     sink_units, fingers = stage_candidates([DEFAULT_SINK_UNITS])[0]
     stage_device = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, fingers)
-    stage_finger = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, 1)
-    injection_share = (INJECTION.w_um / INJECTION.l_um) / (REFERENCE_PMOS.w_um / REFERENCE_PMOS.l_um)
+    stage_finger = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, REPLICA_FINGERS)
+    def share(mos):
+        return (mos.w_um / mos.l_um) / (REFERENCE_PMOS.w_um / REFERENCE_PMOS.l_um)
     levels = {}
     for corner in corners:
         unit = unit_at[corner.name]
-        injection = injection_share * reference.at(corner.name)
+        tail = tail_units * unit
+        injection = share(INJECTION) * reference.at(corner.name)
+        # the levels bench closes with vrep 100 mV over vload, which the vrep follower passes on only
+        # up to its clip node
+        differential = min(inputs["follower_gain"] * CLOSED_OVERDRIVE, gaps[corner.name][0])
+        n = slope_factor(nmos[corner.name], tail / 2, inputs["pair"], 0.2, corner.temp)
+        closed = closed_clamp_current(tail, share(OFFSET_TRIM) * reference.at(corner.name), differential, n,
+                                      corner.temp)
         levels[corner.name] = clamp_levels(nmos[corner.name], pmos[corner.name], corner, stage_finger,
-                                           unit - injection, unit, injection, tail_units * unit)
+                                           unit - injection, unit, injection, tail, closed_current=closed)
     closest = check_clamps(levels)
     stage = {"kind": "fixed", "sink_units": sink_units, "fingers": fingers, "w_um": stage_device.w_um,
              "levels": levels,
@@ -818,13 +853,15 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="g
         "tail_sink": BIAS_UNIT.times(tail_units),
         "follower_sink": BIAS_UNIT.times(follower_units), "fixed_sink": BIAS_UNIT.times(sink_units),
         "stage": stage_device, "stage_replica": stage_finger, "clamp": CLAMP, "clamp_copy": CLAMP_COPY,
-        "injection": INJECTION, "low_clamp": LOW_CLAMP, "low_copy": LOW_COPY, **buffers,
+        "injection": INJECTION, "low_clamp": LOW_CLAMP, "low_copy": LOW_COPY, "offset_trim": OFFSET_TRIM,
+        **buffers,
         # the vrep clip diode also carries its sink, so it is widened to the same current density
         "clip": clip, "clip_sink": BIAS_UNIT.times(CLIP_SINK_UNITS),
         "clip_rep": Device(clip.device, clip.l_um, clip.finger_w_um,
                            round(clip.fingers * (follower_units + CLIP_SINK_UNITS) / LOAD_FOLLOWER_UNITS)),
         "follower_load_sink": BIAS_UNIT.times(LOAD_FOLLOWER_UNITS),
-        "leg_switch": LEG_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS, "leg_pass_nmos": LEG_PASS_NMOS,
+        "leg_switch": LEG_SWITCH, "leg_drain_switch": LEG_DRAIN_SWITCH, "leg_pass_pmos": LEG_PASS_PMOS,
+        "leg_pass_nmos": LEG_PASS_NMOS,
         "logic_pmos": LOGIC_PMOS, "logic_nmos": LOGIC_NMOS,
     }
 

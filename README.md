@@ -6,7 +6,7 @@ The tool (Python package `kauri_gate`, run as `python -m kauri_gate SPEC`) reads
 
 ## Status
 
-The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner. Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage. Its proteretic legs are sized apart within the 60 mV offset cap, and the project's rows hold their static trip points and the compensated delays of the trip bench (doc/control.rst, Proteresis). The hold, supply and coldstart benches run at every corner as project rows. They show that the legs, still armed by the output state alone, oscillate while vrep rests in the band, and that the supply-good detector is missing, so those rows are open (doc/control.rst, Rests in the band). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
+The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner their rows name (the offset row's 40 samples at all five). Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage. Its proteretic legs are sized apart within the 60 mV offset cap, and the project's rows hold their static trip points and the compensated delays of the trip bench (doc/control.rst, Proteresis). The hold, supply and coldstart benches run at every corner as project rows. They show that the legs, still armed by the output state alone, oscillate while vrep rests in the band, and that the supply-good detector is missing, so those rows are open (doc/control.rst, Rests in the band). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | State |
 | --- | --- | --- |
@@ -43,7 +43,7 @@ All packages named by the plan are served and installed as they are. numpy, scip
 
 ## CI time
 
-The times below are from one run of `.ci/run` on a clean clone of commit 6df5a3c with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all four faults (switch_quarter_width, input_pair_half_width, early_on_reversed and startup_open) were caught. On the control schematic the nine rows of the cell and its legs were met with the same figures as in the run of commit ae4af4d: quiescent power 91.9 to 223.0 nW, offset 13.6 mV at 3 sigma of 40 samples, gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.4 to 74.5 ns, falling delay 124.2 to 170.4 ns, compensated rise -4.4 to -1.9 ns and compensated fall -31.0 to +12.2 ns from their predictions, and the legs' static trips within -57.6 and +47.8 mV with 3 sigma of 40 samples at every corner. The hold, supply and coldstart rows ran at every corner and are open in the pending list.
+The times below are from one run of `.ci/run` on a clean clone of commit 6df5a3c with an empty HOME, pinned to two cores (`taskset -c 0,1`), on 2026-12-23. That run exited 0 and printed SIGNOFF OPEN, and all four faults (switch_quarter_width, input_pair_half_width, early_on_reversed and startup_open) were caught. On the control schematic the nine rows of the cell and its legs were met with the same figures as in the run of commit ae4af4d: quiescent power 91.9 to 223.0 nW, offset 13.6 mV at 3 sigma of 40 samples at tt (the only corner the limits file then named), gating yield 1 at tt, ss_cold and ff_hot, rising delay 51.4 to 74.5 ns, falling delay 124.2 to 170.4 ns, compensated rise -4.4 to -1.9 ns and compensated fall -31.0 to +12.2 ns from their predictions, and the legs' static trips within -57.6 and +47.8 mV with 3 sigma of 40 samples at every corner. The hold, supply and coldstart rows ran at every corner and are open in the pending list.
 
 | Step | Wall time on 2 cores |
 | --- | --- |
