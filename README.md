@@ -6,7 +6,7 @@ The tool (Python package `kauri_gate`, run as `python -m kauri_gate SPEC`) reads
 
 ## Status
 
-The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner their rows name (the offset row's 40 samples at all five). Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage. Its proteretic legs are sized apart within the 60 mV offset cap, and the project's rows hold their static trip points and the compensated delays of the trip bench (doc/control.rst, Proteresis). The hold, supply and coldstart benches run at every corner as project rows. They show that the legs, still armed by the output state alone, oscillate while vrep rests in the band, and that the supply-good detector is missing, so those rows are open (doc/control.rst, Rests in the band). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
+The power switch is sized, netlisted, laid out and signed off after extraction at all five corners. The rectifier and its replica are sized for the open-circuit target, netlisted and laid out, clean in DRC, LVS and extraction, and the sensitivity bench runs on them behind a matching network designed by the tool (doc/rectifier.rst). The control cell is sized and netlisted, and sign-off runs its quiescent, offset, gating and delay benches on the schematic, where all five rows are met at every corner their rows name (the offset row's 40 samples at all five). The quiescent row is met with vrep 100 mV below or above vload, the quiescent bench's rests. With vrep resting inside the proteretic band or at the trip point the cell draws up to 603 nW at ff_hot (hold rows, listed in `signoff/pending`). Its first-stage output is clamped on both sides of the second stage's trip level by a replica of that stage. Its proteretic legs are sized apart within the 60 mV offset cap, and the project's rows hold their static trip points and the compensated delays of the trip bench (doc/control.rst, Proteresis). The hold, supply and coldstart benches run at every corner as project rows. They show that the legs, still armed by the output state alone, oscillate while vrep rests in the band, and that the supply-good detector is missing, so those rows are open (doc/control.rst, Rests in the band). The buffer departs from the specification's geometric-mean rule, because with that buffer the falling delay misses its limit. Every other cell, bench, fault and view is listed in `signoff/pending` with its reason.
 
 | Cell | Ports | State |
 | --- | --- | --- |
