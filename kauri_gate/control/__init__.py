@@ -440,7 +440,7 @@ SMALL_BUFFER = {"buffer_nmos": Device("sg13_lv_nmos", BUFFER_L_UM, 0.3, 1),
                 "buffer_pmos": Device("sg13_lv_pmos", GEOMETRIC_PMOS_L_UM, 0.3, 1)}
 # first-stage clamps and their trip replica
 # the injection source sits within tens of millivolts of vload at sf and ff_hot and loses up to
-# three quarters of its current, so it carries a tenth of a unit and the replica has two fingers
+# half its current there, so it carries only a tenth of a unit beside two replica fingers
 INJECTION = Device("sg13_lv_pmos", 12.0, 0.3, 1)
 REPLICA_FINGERS = 2
 CLAMP = Device("sg13_lv_pmos", 0.5, 0.3, 1)
@@ -816,6 +816,7 @@ def size_control(spec, nmos, pmos, resistor_runs, switch, delays=None, buffer="g
     sink_units, fingers = stage_candidates([DEFAULT_SINK_UNITS])[0]
     stage_device = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, fingers)
     stage_finger = Device("sg13_lv_pmos", STAGE_L_UM, STAGE_FINGER_UM, REPLICA_FINGERS)
+
     def share(mos):
         return (mos.w_um / mos.l_um) / (REFERENCE_PMOS.w_um / REFERENCE_PMOS.l_um)
     levels = {}
