@@ -385,7 +385,7 @@ Findings of the sign-off
      - Fix
      - State
    * - S1
-     - The offset row at every corner read -20.8 mV at ff_hot and -16.5 mV at sf, from disabled legs leaking into the mirror and the open-state clamp's tail at the trip.
+     - The offset row at every corner read -20.8 mV at ff_hot (``signoff sim``, 2026-12-24) and missed at sf too, from disabled legs leaking into the mirror and the open-state clamp's tail at the trip.
      - high
      - Long off devices, a replica at the stage's density, and the trim XK3.
      - Met at every corner (pending list).
